@@ -1,0 +1,1 @@
+"""Bottomrail CML cell library for IHP SG13G2."""

@@ -1,0 +1,46 @@
+import argparse
+import sys
+
+from bottomrail import lef
+from bottomrail.cell import draw, load_generator, write_gds
+from bottomrail.devices import ParameterError
+
+
+def parse_value(text):
+    try:
+        return int(text)
+    except ValueError:
+        return float(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bottomrail.build",
+                                     description="GDS and LEF of one row cell from its generator")
+    parser.add_argument("cell")
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--lef")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="a generator parameter other than its default")
+    args = parser.parse_args(argv)
+
+    try:
+        generator = load_generator(args.cell)
+        values = {}
+        for item in args.set:
+            name, _, text = item.partition("=")
+            try:
+                values[name] = parse_value(text)
+            except ValueError:
+                raise ParameterError(f"parameter {name} = {text!r} is not a number")
+        layout, cell = draw(generator, values)
+        write_gds(layout, cell, args.gds)
+        if args.lef:
+            lef.write_cell_lef(args.gds, cell.name, generator.PORTS, args.lef)
+    except (ParameterError, lef.LefError, FileNotFoundError) as error:
+        print(f"{args.cell}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

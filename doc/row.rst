@@ -1,0 +1,175 @@
+Row template
+============
+
+Every Bottomrail cell is drawn inside one row template, kept in ``bottomrail/row.py``. The
+template takes its values from the latch floorplan and from the placement sweep below. Each value
+is given here once, with its reason.
+
+Site and cell height
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Reason
+   * - Site ``cml_site``
+     - 0.48 um by 16.8 um, CLASS CORE, SYMMETRY X Y
+     - the x pitch of the pin tracks and one cell height
+   * - Cell height H
+     - 16.8 um (40 tracks of 0.42 um)
+     - two rows of npn13G2 at the swept pitch, the tap strip, VB and the load resistors (below)
+   * - Cell width
+     - a multiple of 0.48 um
+     - whole sites
+   * - Rows
+     - alternate rows flipped about X
+     - neighbouring rows share a rail
+
+The plan expected 26.46 or 30.24 um, which is three device rows: upper pairs, lower pair and
+tail source stacked. We put the tail source on the lower row between the two clock-pair devices
+instead, so the latch needs only two rows. The tail collector is reached on Metal2 around the
+tail's own emitter and R_DEG sits beside the lower row, fed on Metal3. The latch is 32.64 um by
+16.8 um (548 um2, from ``signoff run signoff/cells.toml``). A three-row stack of the same
+devices, estimated from the swept pitches and not drawn, would need about 28.3 um by 26.46 um
+(749 um2).
+
+Vertical plan
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - y (um)
+     - Item
+   * - -1.2 to 1.2
+     - VEE rail, Metal1, and under it the ptap1 strip (-0.39 to 0.39)
+   * - 2.31
+     - VB line, Metal3, 0.2 um wide, full cell width (y track 5)
+   * - 4.5
+     - origin of the lower npn13G2 row (tail sources, lower pairs, helpers)
+   * - 11.92
+     - origin of the upper npn13G2 row (4.5 + 7.42)
+   * - 13.4 to 16.2
+     - output buses and the load resistors, whose upper heads lie in the VCC rail
+   * - 15.6 to 18.0
+     - VCC rail, Metal1
+
+Placement of the PCells
+-----------------------
+
+The closest DRC-clean placement of two PCells was found by a sweep against the kit's own DRC
+deck with its extra rules (``make pitch-sweep``, which runs ``python3 -m bottomrail.pitch_sweep
+--run-dir build/pitch_sweep``; 6,213 trial pairs in one layout, one run of ``run_drc.py
+--no_density``, 239 s of DRC). The pitch is between outline centres. A pair is clean at the
+given pitch and at every larger one tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Pitch (um)
+     - Gap between outlines (um)
+     - Rule one step closer
+   * - npn13G2 Nx=1 beside Nx=1
+     - 7.010
+     - 0.310
+     - pSD.b
+   * - npn13G2 Nx=2 beside Nx=2
+     - 8.860
+     - 0.310
+     - pSD.b
+   * - npn13G2 Nx=1 beside Nx=2
+     - 7.935
+     - 0.310
+     - pSD.b
+   * - npn13G2 above npn13G2 (Nx=1 or 2, upper one R0 or mirrored)
+     - 7.420
+     - 0.310
+     - pSD.b
+   * - rppd (w=2u or 0.5u, l=2u) beside npn13G2
+     - 4.860 or 4.110
+     - 0.310
+     - EXTB.c
+   * - rppd above npn13G2
+     - 5.475
+     - 0.310
+     - pSD.b
+   * - ptap1 strip below npn13G2
+     - 4.285
+     - 0.310
+     - pSD.b
+
+Closer placements with the two pSD rings merged (gap -0.19 to 0 um) or with the Activ rings
+shared (gap down to -0.9 um) are also clean in DRC. We do not use them. A shared ring changes
+what Magic extracts as the device, and an rppd whose pSD overlaps an npn13G2 ring is extracted
+with the wrong width and length. The generators therefore keep:
+
+- 0.31 um between the outlines of any two PCells (``floorplan.DEVICE_GAP``);
+- 0.42 um between two rppd outlines, the SalBlock space Sal.b (``floorplan.RPPD_GAP``);
+- 0.21 um from any PCell outline to a cell side, so that two abutted cells keep both gaps;
+- 0.73 um from the cell bottom to the lowest PCell outline, clear of the tap strip.
+
+The rppd outline includes its SalBlock, 0.2 um beyond the body on each side. Note that the pSD.b
+and EXTB.c rules that set these gaps are in the deck's extra rules only.
+
+Rails, straps and EM
+--------------------
+
+Both rails are Metal1, 2.4 um wide and centred on the cell edge, so each cell carries 1.2 um of
+each. Wires are sized at 80 % of the 105 C electromigration figures of the SG13G2 process
+specification (Section 2.15), and the wires of a tail source at 60 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Metal1, Metal2 to Metal5, TopMetal1
+     - 1.0, 2.0, 15 mA per um of width
+   * - Cont, Via1 to Via4
+     - 0.3, 0.4 mA per cut
+   * - rppd
+     - 1.2 mA per um of width
+   * - Highest supply current of a row cell
+     - 0.08 mA per um of cell width
+   * - Rail limit at 80 %
+     - 0.8 mA/um x 2.4 um = 1.92 mA
+   * - Widest strap pitch of each supply
+     - 1.92 mA / 0.08 mA/um = 24.0 um (50 sites)
+
+A rail segment next to a strap carries the current of both rows that share it over half a strap
+pitch on its side, which is 2 x 0.08 mA/um x P/2. The block's power grid places the VCC and VEE
+straps each at 24.0 um. A cell that draws more than 0.08 mA per um of width must be made wider.
+``cml_latch_1`` draws 1 mA over 32.64 um (0.031 mA/um) and ``cml_bias`` about 1.25 mA over
+18.24 um (0.069 mA/um).
+
+The VEE drop between the bias cell and a tail must stay under 5 mV, which keeps the tail current
+within 2 % of its design value. This is a figure of the block's power grid and is checked there.
+
+Pins and keep-out
+-----------------
+
+- Signal pins are Metal2 rectangles, 0.2 um by 0.84 um, centred on the x tracks at
+  0.24 + 0.48 k um. The outermost track on each side carries no pin.
+- The block routes on tracks of 0.48 um in x and 0.42 um in y, both offset by half a pitch
+  from the cell origin, so that a flipped cell keeps its pins on tracks.
+- No cell metal above Metal1 lies within 1.44 um of the top and bottom edges (half the rail
+  plus the wide-metal space of Metal2). The via stacks of the power grid can then land anywhere
+  along the rails.
+- VB is a pin of every cell that has a tail source. It runs the whole cell width, so abutted
+  cells share it, and the block joins it across rows.
+
+Taps and wells
+--------------
+
+Every cell has a ptap1 strip under VEE, drawn as one ptap1 of 0.48 um per site. The contacts of
+every cell then lie on the same 0.48 um grid and two cells that share the VEE rail, flipped or
+not, place their contacts on the same spots. The substrate (bn of every npn13G2 and rppd) is
+VEE. The drc check of ``signoff run`` accepts these cells as placed between taps, so no separate
+``cml_tap`` cell is needed.
+
+No cell has an n-well yet. A cell that needs one (the p-type current turnaround of
+``cml_drv_1``) keeps its NWell at least 0.9 um (half of NW.b1) inside its sides and out of the
+rail band, tied to VCC by an ntap1 inside the cell.

@@ -11,7 +11,7 @@ VENV := build/venv
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/cml_site.lef
 
-.PHONY: all library lef views test pytest signoff extract pitch-sweep clean
+.PHONY: all library views test pytest signoff extract pitch-sweep review-study clean
 
 all: library
 
@@ -55,6 +55,9 @@ test: pytest signoff
 
 pitch-sweep:
 	$(PYTHON) -m bottomrail.pitch_sweep --run-dir build/pitch_sweep
+
+review-study:
+	$(PYTHON) benches/review/run.py --run-dir build/review
 
 clean:
 	rm -rf build

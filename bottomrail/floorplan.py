@@ -21,6 +21,7 @@ NPN_BOTTOM = -3.33
 NPN_TOP = 3.78
 NPN_EMITTER_STEP = 1.85       # each further emitter widens the PCell by this
 RPPD_MARGIN_X = 0.2           # SalBlock and EXTBlock beyond the body at each side
+RES_LOWEST = 0.9              # rppd at res_bcs, as a share of its typical value
 RPPD_MARGIN_Y = 0.61          # pSD and EXTBlock beyond the body at each end
 
 

@@ -1,3 +1,5 @@
+import math
+
 # SITE AND GRID
 
 SITE_NAME = "cml_site"
@@ -12,7 +14,7 @@ CELL_HEIGHT = 16.8            # 40 y tracks, set by the latch floorplan
 
 RAIL_WIDTH = 2.4              # Metal1, centred on the bottom (VEE) and top (VCC) edges
 RAIL_LAYER = "Metal1"
-STRAP_PITCH = 24.0            # grid straps of each supply, 50 sites apart
+STRAP_PITCH = 12.0            # grid straps of each supply, 25 sites apart
 VB_LAYER = "Metal3"
 VB_WIDTH = 0.2
 VB_Y = 2.31                   # centre, on y track 5
@@ -81,10 +83,19 @@ def em_current(layer, width_um=None, cuts=None, tail=False):
     return share * limit * width_um
 
 
+def width_for_current(current):
+    """Narrowest cell width, on the site grid, that keeps a supply current (mA) at the row density."""
+    sites = math.ceil(round(current / ROW_CURRENT_DENSITY / SITE_WIDTH, 6))
+    return round(sites * SITE_WIDTH, 6)
+
+
 def strap_pitch_limit():
     """Widest strap pitch at which no rail segment exceeds its limit with both rows that share it at
-    the row current density."""
-    return em_current(RAIL_LAYER, RAIL_WIDTH) / ROW_CURRENT_DENSITY
+    the row current density.
+
+    A cell's current enters the rail at a few contacts, so the segment beside a strap can carry
+    the whole current of both rows over one full pitch, not over half of it."""
+    return em_current(RAIL_LAYER, RAIL_WIDTH) / (2 * ROW_CURRENT_DENSITY)
 
 
 class Frame:

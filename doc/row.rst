@@ -21,8 +21,8 @@ Site and cell height
      - 16.8 um (40 tracks of 0.42 um)
      - two rows of npn13G2 at the swept pitch, the tap strip, VB and the load resistors (below)
    * - Cell width
-     - a multiple of 0.48 um
-     - whole sites
+     - a multiple of 0.48 um, and at least the cell's largest supply current over 0.08 mA/um
+     - whole sites, and the rail EM rule below
    * - Rows
      - alternate rows flipped about X
      - neighbouring rows share a rail
@@ -119,7 +119,9 @@ Rails, straps and EM
 
 Both rails are Metal1, 2.4 um wide and centred on the cell edge, so each cell carries 1.2 um of
 each. Wires are sized at 80 % of the 105 C electromigration figures of the SG13G2 process
-specification (Section 2.15), and the wires of a tail source at 60 %.
+specification (Section 2.15), and the wires of a tail source at 60 %. Currents are taken at the
+corner where they are largest. Because IREF follows 1/R of rppd (see the bias cell below), that
+is res_bcs, where the tail carries about 1.13 mA, so the generators size tail wires for 1.15 mA.
 
 .. list-table::
    :header-rows: 1
@@ -132,21 +134,35 @@ specification (Section 2.15), and the wires of a tail source at 60 %.
      - 0.3, 0.4 mA per cut
    * - rppd
      - 1.2 mA per um of width
-   * - Highest supply current of a row cell
+   * - Highest supply current of a row cell, on either rail
      - 0.08 mA per um of cell width
    * - Rail limit at 80 %
      - 0.8 mA/um x 2.4 um = 1.92 mA
    * - Widest strap pitch of each supply
-     - 1.92 mA / 0.08 mA/um = 24.0 um (50 sites)
+     - 1.92 mA / (2 x 0.08 mA/um) = 12.0 um (25 sites)
 
-A rail segment next to a strap carries the current of both rows that share it over half a strap
-pitch on its side, which is 2 x 0.08 mA/um x P/2. The block's power grid places the VCC and VEE
-straps each at 24.0 um. A cell that draws more than 0.08 mA per um of width must be made wider.
-``cml_latch_1`` draws 1 mA over 32.64 um (0.031 mA/um) and ``cml_bias`` about 1.25 mA over
-18.24 um (0.069 mA/um).
+A cell's current enters the rail at a few contacts (the foot of R_DEG, the heads of the loads),
+not evenly over its width. The rail segment beside a strap can therefore carry the whole current
+of both rows over one full strap pitch when those contacts crowd towards it, which is
+2 x 0.08 mA/um x P. The block's power grid places the VCC and VEE straps each at 12.0 um.
+
+- A cell that draws more than 0.08 mA per um of width must be made wider. ``cml_latch_1`` draws
+  at most 1.15 mA over 32.64 um. ``cml_bias`` draws IREF and its bleed, at most 1.71 mA on VEE,
+  and its generator widens it to 21.6 um for that.
+- A cell whose current on one rail exceeds 1.92 mA cannot be fed by the rails alone and needs a
+  supply pin of its own, outside the rail band, tied to a strap. This applies to ``cml_drv_1``.
+- The end of a row is fed from one side only, so a strap or a tie to the core ring must lie
+  within half a strap pitch (6 um) of every row end.
+- Each strap's via stack collects up to 2 x 0.08 mA/um x 12 um = 1.92 mA from each side. At
+  80 % of 0.4 mA per cut that needs at least 12 cuts on every via level. We plan the straps on
+  TopMetal1 at 1.64 um or wider, which holds 15 cuts of each via level over a 2.4 um rail. The
+  SG13G2 process specification's TopVia1 figure is not in our EM list yet, and the block's EM
+  check must add it.
 
 The VEE drop between the bias cell and a tail must stay under 5 mV, which keeps the tail current
-within 2 % of its design value. This is a figure of the block's power grid and is checked there.
+within 2 % of its design value. The drop along VB counts in the same budget. VB is 0.2 um of
+Metal3 (about 0.5 ohm per um) and carries about 1.7 uA of base current per tail, so a row's VB
+must be fed at least every 380 um. Both are figures of the block and are checked there.
 
 Pins and keep-out
 -----------------

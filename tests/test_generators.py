@@ -117,3 +117,14 @@ def test_build_writes_both_views(tmp_path):
     assert done.returncode == 0, done.stderr
     assert gds.stat().st_size > 0
     assert "MACRO cml_bias" in lef.read_text()
+
+
+def test_bias_cell_widens_with_its_current():
+    bias = load_generator("cml_bias")
+    widths = []
+    for bleed in (6000.0, 1000.0):
+        layout, cell = draw(bias, {"r_bleed": bleed})
+        widths.append(cell.dbbox(layout.layer(189, 4)).width())
+    # 6 kohm: set by the devices; 1 kohm: 1.15 mA + 1.25 V / 0.9 kohm = 2.54 mA at 0.08 mA/um
+    assert widths[0] == pytest.approx(18.24)
+    assert widths[1] == pytest.approx(32.16)

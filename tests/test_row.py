@@ -66,9 +66,15 @@ def test_em_currents_by_hand():
     assert row.em_current("rppd", 1.5) == pytest.approx(1.44)
 
 
+def test_width_for_current():
+    assert row.width_for_current(1.728) == pytest.approx(21.6)
+    assert row.width_for_current(1.7281) == pytest.approx(22.08)
+    assert row.width_for_current(0.0) == 0
+
+
 def test_strap_pitch_inside_the_rail_limit():
-    # 0.8 mA/um of Metal1 over a 2.4 um rail, fed from both rows at 0.08 mA per um each side
-    assert row.strap_pitch_limit() == pytest.approx(24.0)
+    # 0.8 mA/um of Metal1 over a 2.4 um rail, fed by both rows at 0.08 mA per um over a full pitch
+    assert row.strap_pitch_limit() == pytest.approx(12.0)
     assert row.STRAP_PITCH <= row.strap_pitch_limit()
     assert row.STRAP_PITCH + row.SITE_WIDTH > row.strap_pitch_limit()
 

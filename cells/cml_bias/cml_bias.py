@@ -16,14 +16,15 @@ PORTS = [
 PARAMETERS = {
     "nx_ref": Parameter(1, 1, 10, integer=True, about="emitters of the reference and its diode"),
     "nx_helper": Parameter(1, 1, 10, integer=True, about="emitters of the beta helper and its diode"),
-    "i_ref": Parameter(1.0, 0.2, 3.0, "mA", about="design reference current, which sizes the wires"),
-    "r_deg": Parameter(250.0, 20.0, 5000.0, "ohm"),
+    "i_ref": Parameter(1.15, 0.2, 3.0, "mA", about="largest reference current over the corners, which sizes the wires"),
+    "r_deg": Parameter(235.0, 20.0, 5000.0, "ohm"),
     "w_deg": Parameter(2.0, 0.5, 4.0, "um", grid=0.01),
-    "r_bleed": Parameter(5000.0, 1000.0, 6000.0, "ohm"),
+    "r_bleed": Parameter(2500.0, 1000.0, 6000.0, "ohm"),
     "w_bleed": Parameter(0.5, 0.5, 2.0, "um", grid=0.01),
     "width": Parameter(0.0, 0.0, 480.0, "um", grid=row.SITE_WIDTH, about="0 for the narrowest"),
 }
 
+VB_HIGHEST = 1.25             # V, VB over every corner, for the bleed current
 SIDE = 1.75                   # from a device centre to a wire passing beside its emitter
 LINK_WIDTH = 0.3
 IREF_Y = (fp.BOTTOM_ROW_Y + fp.TOP_ROW_Y) / 2
@@ -53,7 +54,8 @@ def draw(context, p):
         raise ParameterError(f"parameter r_bleed = {p['r_bleed']} ohm at w_bleed = {p['w_bleed']} um is "
                              f"too long ({bleed.length} um) for the cell height")
 
-    width = fp.cell_width(x0 + p["w_bleed"] + fp.RPPD_MARGIN_X)
+    supply = p["i_ref"] + VB_HIGHEST / (fp.RES_LOWEST * p["r_bleed"]) * 1e3
+    width = max(fp.cell_width(x0 + p["w_bleed"] + fp.RPPD_MARGIN_X), row.width_for_current(supply))
     if p["width"]:
         if p["width"] < width:
             raise ParameterError(f"parameter width = {p['width']} um is under this cell's narrowest, {width} um")

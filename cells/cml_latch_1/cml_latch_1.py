@@ -23,10 +23,10 @@ PARAMETERS = {
     "nx_track": Parameter(1, 1, 10, integer=True, about="emitters of each track-pair device"),
     "nx_latch": Parameter(1, 1, 10, integer=True, about="emitters of each latch-pair device"),
     "nx_tail": Parameter(1, 1, 10, integer=True, about="emitters of the tail source"),
-    "i_tail": Parameter(1.0, 0.2, 3.0, "mA", about="design tail current, which sizes the wires"),
+    "i_tail": Parameter(1.15, 0.2, 3.0, "mA", about="largest tail current over the corners, which sizes the wires"),
     "r_load": Parameter(200.0, 50.0, 1000.0, "ohm"),
     "w_load": Parameter(1.5, 0.5, 4.0, "um", grid=0.01),
-    "r_deg": Parameter(250.0, 20.0, 5000.0, "ohm"),
+    "r_deg": Parameter(235.0, 20.0, 5000.0, "ohm"),
     "w_deg": Parameter(2.0, 0.5, 4.0, "um", grid=0.01),
     "width": Parameter(0.0, 0.0, 480.0, "um", grid=row.SITE_WIDTH, about="0 for the narrowest"),
 }

@@ -19,6 +19,6 @@ XQC2 NL CLK_N NS VEE npn13G2 Nx=1
 
 * TAIL
 XQS NS VB NE VEE npn13G2 Nx=1
-XRDEG NE VEE VEE rppd w=2e-6 l=1.66e-6
+XRDEG NE VEE VEE rppd w=2e-6 l=1.545e-6
 
 .ends cml_latch_1

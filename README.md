@@ -4,7 +4,7 @@ Bottomrail is a current-mode logic (CML) cell library for IHP SG13G2, built for 
 
 | Cell | Function |
 |---|---|
-| `cml_bias` | degenerated current mirror with a beta helper; takes IREF and drives VB |
+| `cml_bias` | degenerated current mirror with a beta helper; takes IREF, a fixed voltage over rppd (cells/cml_bias/datasheet.rst), and drives VB |
 | `cml_latch_1` | D latch, transparent while CLK is high; D at the upper level (L1), CLK at the lower level (L2) |
 
 Further cells, drives and views are listed in `signoff/pending` until they are built.
@@ -38,4 +38,5 @@ The cells are also a PCell library named `bottomrail`, with every generator para
 | `signoff/` | sign-off configuration and the pending list |
 | `benches/` | ngspice decks and their scripts |
 | `doc/` | row template, design review, CI budget |
+| `benches/review/` | schematic-level studies of the review cases (`python3 benches/review/run.py --run-dir build/review`) |
 | `tests/` | pytest tests, our own inputs in `tests/cases/`, planted faults in `tests/faults/` |

@@ -7,8 +7,8 @@ CI must end within 60 minutes on a 2-core machine. We measure each stage on a cl
 Stages that exist
 -----------------
 
-Measured on a clean clone of the first landing (row template, ``cml_bias``, ``cml_latch_1``),
-one stage at a time::
+Measured on a clean clone of the landing with the design-review changes (row template,
+``cml_bias``, ``cml_latch_1``), one stage at a time::
 
     git clone . /tmp/ci && cd /tmp/ci && export HOME=$(mktemp -d)
     taskset -c 0,1 make build/venv/bin/pytest
@@ -28,19 +28,24 @@ one stage at a time::
    * - Layouts and LEF (two cells and the site)
      - 3
      - 2 s
-   * - pytest (127 tests)
+   * - pytest (153 tests)
      - 3
-     - 8 s
+     - 7 s
    * - ``signoff run`` of the cells (drc, lvs, pex, lef, original, abutment, rebuilt, one
        fault)
      - 40
-     - 48 s
-   * - Whole ``.ci/run`` (``/usr/bin/time -v taskset -c 0,1 bash .ci/run``)
+     - 29 s
+   * - Whole ``.ci/run`` (``/usr/bin/time taskset -c 0,1 bash .ci/run``)
      -
-     - 54 s wall, 81 s of CPU
+     - 42 s wall, 63 s of CPU
 
-Within ``signoff run`` the kit's DRC took 27 s and the abutment array 31 s, run side by side.
-Extraction, LVS and the planted fault took under 5 s together.
+Within ``signoff run`` the kit's DRC took 23 s and the abutment array 25 s, run side by side.
+Extraction, LVS and the planted fault took under 5 s together. The same stage took 48 s in the
+first landing's measurement, so we read these times as good to about a factor of 1.5.
+
+Two studies run outside CI, on demand, and are not in the budget: ``make pitch-sweep`` (about
+4.5 minutes, most of it one DRC run) and ``make review-study`` (about 2.5 minutes, two ngspice
+runs at a time).
 
 Stages not built yet
 --------------------

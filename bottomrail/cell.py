@@ -80,8 +80,11 @@ class Context:
         self.devices = DeviceMaker(layout)
         self.wiring = Wiring(layout, cell)
 
-    def frame(self, width):
-        return Frame(self.wiring, self.devices, width)
+    def frame(self, narrowest, width=0.0):
+        """The row frame at the asked width, or at the cell's narrowest where none is asked."""
+        if width and width < narrowest - 1e-6:
+            raise ParameterError(f"parameter width = {width} um is under this cell's narrowest, {narrowest} um")
+        return Frame(self.wiring, self.devices, width or narrowest)
 
 
 def draw(generator, values=None, layout=None, name=None):

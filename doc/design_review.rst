@@ -61,7 +61,8 @@ First review of the plan
        and self-heating took the junction past the model's 125 C at a 125 C ambient.
      - high
      - I_TAIL*R_DEG = 250 mV (window 0.21 to 0.26 V), headroom rows at bcs, ambient to 105 C.
-       Both cells are drawn with 250 ohm at 1 mA.
+       Both cells are drawn with 235 ohm at 1 mA, inside the window, because of finding C2
+       below.
      - The headroom bench at bcs and doc/headroom.rst (step 2, pending). The schematic study
        below measured the drop over every corner.
    * - R7
@@ -148,7 +149,7 @@ build/review --study N``). All three held for the plan.
      - Study 4, and the EN toggle bench with the cell (step 6, pending as review:case3).
 
 Study 1 also compared the hand values of the plan with the model. At 1 mA and V_CE = 1.2 V one
-npn13G2 heats itself by 13.6 K (the plan says about 18 K), and its self-heated V_BE at 105 C is
+npn13G2 heats itself by 13.6 K (the hand estimate was about 18 K), and its self-heated V_BE at 105 C is
 0.812 V at typ, where the hand table uses 0.79 V. doc/headroom.rst (step 2) will restate the
 table with the simulated values.
 

@@ -56,11 +56,7 @@ def draw(context, p):
 
     supply = p["i_ref"] + VB_HIGHEST / (fp.RES_LOWEST * p["r_bleed"]) * 1e3
     width = max(fp.cell_width(x0 + p["w_bleed"] + fp.RPPD_MARGIN_X), row.width_for_current(supply))
-    if p["width"]:
-        if p["width"] < width:
-            raise ParameterError(f"parameter width = {p['width']} um is under this cell's narrowest, {width} um")
-        width = p["width"]
-    frame = context.frame(width)
+    frame = context.frame(width, p["width"])
     frame.draw()
     reference.draw_wires()
 
@@ -106,7 +102,7 @@ def draw(context, p):
     wiring.rect("Metal1", foot.left, row.RAIL_WIDTH / 2 - 0.1, foot.right, foot.top)
 
     # PIN
-    tracks = row.pin_tracks(width)
+    tracks = row.pin_tracks(frame.width)
     x = fp.nearest_track(d1["E"].center().x - 1.3, tracks)
     wiring.via_at("Via1", x, IREF_Y)
     frame.signal_pin("IREF", x, IREF_Y)

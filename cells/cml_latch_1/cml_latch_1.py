@@ -84,11 +84,7 @@ def draw(context, p):
                              f"long ({rl_q.length} um) for the space under the VCC rail")
 
     width = fp.cell_width(max(x_rl_q + load_outline / 2, tail.right))
-    if p["width"]:
-        if p["width"] < width:
-            raise ParameterError(f"parameter width = {p['width']} um is under this cell's narrowest, {width} um")
-        width = p["width"]
-    frame = context.frame(width)
+    frame = context.frame(width, p["width"])
     frame.draw()
     tail.draw_wires()
 
@@ -136,7 +132,7 @@ def draw(context, p):
     tail.join_pair(c1, c2)
 
     # PINS
-    tracks = row.pin_tracks(width)
+    tracks = row.pin_tracks(frame.width)
     base_pin(frame, wiring, "D", t1, tracks)
     base_pin(frame, wiring, "D_N", t2, tracks)
     base_pin(frame, wiring, "CLK", c1, tracks)

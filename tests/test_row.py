@@ -146,3 +146,11 @@ def test_pin_off_track_fails():
     with pytest.raises(ValueError, match="off the 0.48 um tracks"):
         frame.signal_pin("A", row.x_track(3) + 0.005, 8.0)
     frame.signal_pin("A", row.x_track(3), 8.0)
+
+
+def test_nearest_track_either_order():
+    from bottomrail.floorplan import nearest_track
+    assert nearest_track(1.0, [0.72, 1.2]) == 1.2
+    assert nearest_track(1.0, [1.2, 0.72]) == 1.2
+    assert nearest_track(0.96, [0.72, 1.2]) == 0.72
+    assert nearest_track(0.96, [1.2, 0.72]) == 0.72

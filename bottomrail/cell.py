@@ -4,7 +4,7 @@ import os
 
 import klayout.db as db
 
-from bottomrail import tech
+from bottomrail import row, tech
 from bottomrail.devices import DeviceMaker, ParameterError
 from bottomrail.row import Frame
 from bottomrail.wiring import Wiring
@@ -71,14 +71,76 @@ def resolve(generator, values=None):
     return resolved
 
 
+class Probes(list):
+    """Where current flows in a cell and how much, recorded while drawing for the EM check.
+
+    Coordinates are um in the cell's own frame and currents are the worst over the corners, in mA.
+    A tail probe is held to the tail's share of the limit."""
+
+    RAILS = ("VCC", "VEE")
+
+    @staticmethod
+    def _current(what, current):
+        if isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current) \
+                or current <= 0:
+            raise ValueError(f"EM probe {what}: current {current!r} is not a positive number of mA")
+        return round(float(current), 6)
+
+    @staticmethod
+    def _layer(what, layer, cut):
+        metals = [name for name in row.EM_LIMITS if name not in row.EM_CUTS and name != "rppd"]
+        if layer not in (row.EM_CUTS if cut else metals):
+            kind = "cut" if cut else "metal"
+            raise ValueError(f"EM probe {what}: {layer!r} is not a {kind} layer with an EM figure")
+        return layer
+
+    @staticmethod
+    def _rail(what, rail):
+        if rail not in Probes.RAILS:
+            raise ValueError(f"EM probe {what}: rail {rail!r} is neither VCC nor VEE")
+        return rail
+
+    def wire(self, what, layer, x, y, flow, current, tail=False):
+        if flow not in ("x", "y"):
+            raise ValueError(f"EM probe {what}: flow {flow!r} is neither x nor y")
+        self.append({"kind": "wire", "what": what, "layer": self._layer(what, layer, False),
+                     "x": round(x, 6), "y": round(y, 6), "flow": flow,
+                     "current": self._current(what, current), "tail": bool(tail)})
+
+    def cuts(self, what, layer, box, current, tail=False):
+        left, bottom, right, top = (box.left, box.bottom, box.right, box.top) if hasattr(box, "left") else box
+        self.append({"kind": "cuts", "what": what, "layer": self._layer(what, layer, True),
+                     "box": [round(value, 6) for value in (left, bottom, right, top)],
+                     "current": self._current(what, current), "tail": bool(tail)})
+
+    def rppd(self, what, x, y, current, tail=False):
+        self.append({"kind": "rppd", "what": what, "x": round(x, 6), "y": round(y, 6),
+                     "current": self._current(what, current), "tail": bool(tail)})
+
+    def rail_entry(self, rail, what, x, current):
+        """A place where current enters a rail: x is the centre of the wire or contact that meets it."""
+        self.append({"kind": "entry", "what": what, "rail": self._rail(what, rail), "x": round(x, 6),
+                     "current": self._current(what, current)})
+
+    def rail_total(self, rail, current):
+        """The cell's whole current on a rail, which the density line uses.
+
+        The sum of a rail's entries can overstate it, because entries that share one steered
+        current (the two loads of a tail, say) are each recorded at their worst."""
+        self.append({"kind": "rail", "what": f"{rail} total", "rail": self._rail(rail, rail),
+                     "current": self._current(rail, current)})
+
+
 class Context:
     """What a generator draws with: the layout, its top cell, devices, wires and the row frame."""
 
-    def __init__(self, layout, cell):
+    def __init__(self, layout, cell, probes=None):
         self.layout = layout
         self.cell = cell
         self.devices = DeviceMaker(layout)
         self.wiring = Wiring(layout, cell)
+        self.probes = Probes() if probes is None else probes
+        self.wiring.probes = self.probes    # for helpers that are handed only the wiring
 
     def frame(self, narrowest, width=0.0):
         """The row frame at the asked width, or at the cell's narrowest where none is asked."""
@@ -87,15 +149,17 @@ class Context:
         return Frame(self.wiring, self.devices, width or narrowest)
 
 
-def draw(generator, values=None, layout=None, name=None):
-    """Check the parameters, then draw the cell into a layout; nothing is written."""
+def draw(generator, values=None, layout=None, name=None, probes=None):
+    """Check the parameters, then draw the cell into a layout; nothing is written.
+
+    EM probes go into `probes` where a Probes list is given."""
     resolved = resolve(generator, values)
     if layout is None:
         layout = db.Layout()
         layout.dbu = tech.DBU
         layout.technology_name = tech.TECH_NAME
     cell = layout.create_cell(name or generator.CELL)
-    generator.draw(Context(layout, cell), resolved)
+    generator.draw(Context(layout, cell, probes), resolved)
     return layout, cell
 
 

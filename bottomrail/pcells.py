@@ -2,9 +2,10 @@ import klayout.db as db
 
 from bottomrail import tech
 from bottomrail.cell import Context, load_generator, resolve
+from bottomrail.library import cell_names
 
 LIBRARY = "bottomrail"
-CELLS = ["cml_bias", "cml_latch_1"]
+CELLS = cell_names()
 
 
 class CellPCell(db.PCellDeclarationHelper):

@@ -43,13 +43,24 @@ EM_LIMITS = {
     "Metal4": 2.0,
     "Metal5": 2.0,
     "TopMetal1": 15.0,
+    "TopMetal2": 16.0,
     "Cont": 0.3,              # mA per cut
     "Via1": 0.4,
     "Via2": 0.4,
     "Via3": 0.4,
     "Via4": 0.4,
+    "TopVia1": 1.4,
+    "TopVia2": 10.0,
     "rppd": 1.2,              # mA per um of resistor width
 }
+EM_NARROW = {                 # narrowest and widest line (um) of the fixed figure, and that figure (mA)
+    "Metal1": (0.16, 0.36, 0.36),
+    "Metal2": (0.2, 0.3, 0.6),
+    "Metal3": (0.2, 0.3, 0.6),
+    "Metal4": (0.2, 0.3, 0.6),
+    "Metal5": (0.2, 0.3, 0.6),
+}
+EM_CUTS = ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 EM_USE = 0.8                  # share of a limit for every wire
 EM_USE_TAIL = 0.6             # share for the wires of a tail source
 ROW_CURRENT_DENSITY = 0.08    # mA per um of cell width, the most that any row cell draws
@@ -80,6 +91,13 @@ def em_current(layer, width_um=None, cuts=None, tail=False):
     limit = EM_LIMITS[layer]
     if cuts is not None:
         return share * limit * cuts
+    if layer in EM_NARROW:
+        narrowest, widest, current = EM_NARROW[layer]
+        if width_um < narrowest - 1e-9:
+            raise ValueError(f"a {layer} line {width_um} um wide is under the {narrowest} um that the "
+                             f"EM figures start at")
+        if width_um <= widest + 1e-9:
+            return share * current
     return share * limit * width_um
 
 

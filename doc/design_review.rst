@@ -23,8 +23,9 @@ First review of the plan
      - high
      - A diode-connected npn13G2 between IREF and the reference collector, another in the
        helper's collector, and a bleed from VB. Drawn in ``cml_bias`` (XQD1, XQD2, XRBLEED).
-     - The headroom bench on ``cml_bias`` (step 2, pending). Until then the schematic study
-       below gives its margins.
+     - The headroom bench, ``signoff/headroom.toml`` (rows ``bias_on_vce`` and
+       ``bias_on_vcb``), on the extracted cell at every corner, temperature and supply
+       (doc/headroom.rst).
    * - R2
      - The demonstrator fed L1 outputs into L2 inputs (first divider into the second divider's
        clock, the mux into the driver), so the clock pair saw V_CB of about -0.8 V and the tail
@@ -32,15 +33,18 @@ First review of the plan
      - high
      - A ``cml_ef_1`` between every L1 output and L2 input, and a level check on the block
        netlist.
-     - The level check with a mis-wired netlist in tests/cases/ (step 2) and the headroom bench
-       on the demonstrator (step 7). Both pending.
+     - The level check, ``bottomrail/levels.py``, with mis-wired netlists in
+       tests/cases/levels/ that must fail (``tests/test_levels.py``). The headroom bench on the
+       demonstrator comes with step 7 (pending).
    * - R3
      - A two-level ``cml_buf_1`` breaks 1.4 V with either input level, and the driver with L2
        inputs reaches 1.48 V at -40 C with a 0.4 V swing.
      - high
      - ``cml_buf_1`` takes L1 inputs with a diode below the pair. ``cml_drv_1`` is a
        degenerated cascode pair as in the 55 GHz divider paper, Section 3.
-     - The headroom bench on both cells (step 6, pending).
+     - The headroom bench of ``signoff/headroom.toml`` gains both cells when they are drawn
+       (step 6, pending). Its latch and multiplexer rows already show the two-level stack with
+       L2 clocks from ``cml_ef_1`` inside the rule.
    * - R4
      - A driver tail on the shared VB cannot be turned off without loading VB. A 210 ohm
        resistor holding its base low draws 4.1 mA and every other tail loses about 38 %.
@@ -54,8 +58,8 @@ First review of the plan
      - high
      - A level-shift resistor ratioed to R_DEG, with V_S + I*R_DEG in 0.96 to 1.09 V. See also
        case 2 of the second review.
-     - The headroom bench on ``cml_ef_1`` at bcs, 3.15 V, 105 C and at wcs, 2.85 V, -40 C
-       (step 2, pending).
+     - The headroom bench on the extracted ``cml_ef_1`` (rows ``ef_on_vce`` and
+       ``ef_on_vcb``) over every HBT and RES corner, both temperatures and supplies.
    * - R6
      - The tail's V_CE at 3.15 V and high temperature closed by 0 to 55 mV, bcs was never run,
        and self-heating took the junction past the model's 125 C at a 125 C ambient.
@@ -63,8 +67,8 @@ First review of the plan
      - I_TAIL*R_DEG = 250 mV (window 0.21 to 0.26 V), headroom rows at bcs, ambient to 105 C.
        Both cells are drawn with 235 ohm at 1 mA, inside the window, because of finding C2
        below.
-     - The headroom bench at bcs and doc/headroom.rst (step 2, pending). The schematic study
-       below measured the drop over every corner.
+     - The headroom bench at every HBT corner, bcs included, and doc/headroom.rst, which
+       restates the hand table with self-heated V_BE from the run.
    * - R7
      - With the upset study and the demonstrator benches, CI would end at 65 to 74 minutes on
        two cores.
@@ -88,8 +92,9 @@ First review of the plan
        generators size their wires and cuts from these shares (``row.em_current``,
        ``tail.tail_wire_width``), and the rail width and strap pitch follow from them
        (doc/row.rst).
-     - The EM check of each cell from the layout, with a case just past each limit (step 2,
-       pending). ``tests/test_row.py`` checks the shares and the strap pitch by hand values.
+     - The EM check, ``bottomrail/em.py`` (``make em``), on every cell's built GDS, with the
+       cases of ``tests/test_em.py`` just past each limit. ``tests/test_row.py`` checks the
+       shares and the strap pitch by hand values.
    * - R10
      - The platform's routing tracks miss the row template's grid, so most pins fall off-track
        and routing slows about threefold.
@@ -126,8 +131,8 @@ build/review --study N``). All three held for the plan.
        V_REF / 5 = 235 mV at every resistor corner. Study 2 gives 236.5, 236.4 and 236.4 mV.
        The definition is in cells/cml_bias/datasheet.rst and in the bias fixture of
        ``signoff/cells.toml``.
-     - Study 2. The headroom rows at cornerRES bcs and wcs come with the headroom bench
-       (step 2, pending as review:case1).
+     - Study 2, and the headroom bench, whose corners hold every RES corner with every HBT
+       corner.
    * - 2
      - The window of V_S + I*R_DEG for the ``cml_ef_1`` pull-down assumes L1 inputs. Driven from
        the pads (VCC - 0.35 V to VCC + 0.05 V), no level shift keeps separate pull-downs inside
@@ -136,8 +141,9 @@ build/review --study N``). All three held for the plan.
      - Join the two pull-down collectors below their R_S, so they see the pair's mean level.
        Study 3 then gives a window of 0.830 to 1.132 V for L1 and pad inputs together, over
        every HBT and RES corner, both supplies and both temperatures.
-     - Study 3. The rule is in the ``cml_ef_1`` row of the pending list, and the cell's
-       headroom bench comes with it (step 2).
+     - Study 3. ``cml_ef_1`` is drawn with joined collectors and V_S + I*R_DEG = 1.0 V, and
+       the headroom bench's rows ``ef_on_vce`` and ``ef_on_vcb`` hold it on the extracted
+       cell.
    * - 3
      - A device on VB sinks current, but the driver's npn mirror needs current pushed into it,
        and the plan draws only npn13G2, resistors and taps. Study 4 with the VB device feeding
@@ -194,8 +200,8 @@ sound.
      - The degeneration drop is 235 mV (R_DEG = 235 ohm at 1 mA), inside the 0.21 to 0.26 V
        window. Study 1 now gives a smallest tail V_CB margin of +14 mV at the crossing
        (hbt_wcs, res_bcs, -40 C, 2.85 V) and +78 mV in the logic states.
-     - Study 1. The crossing points of the headroom bench, at every RES corner (step 2,
-       pending as review:C2).
+     - Study 1, and the headroom bench, whose sweep passes through every clock crossing at
+       every RES corner (row ``latch_on_vcb``).
    * - C3
      - The 1.2 V source was not defined, and with a plain rppd of 1.2 kohm the drop still
        spread over 247 to 257 mV because the rppd heads do not follow the sheet. A source 1.2 %
@@ -204,8 +210,8 @@ sound.
      - R_REF is five units of the R_DEG geometry, so the drop is V_REF / 5 whatever the sheet
        and the heads. The source must hold its current with V(IREF) up to 2.1 V at 2.85 V
        (cells/cml_bias/datasheet.rst).
-     - Study 2 (233.8 to 239.7 mV over all corners). The tolerance of V_REF in the degeneration
-       budget comes with the headroom bench (step 2, pending as review:C3).
+     - Study 2 (233.8 to 239.7 mV over all corners). V_REF is 1.175 V +-0.5 %, and the
+       headroom bench runs at both ends (doc/headroom.rst).
    * - C4
      - Abutted ptap1 strips merge in the kit's KLayout LVS into one device, whose area and
        perimeter differ from the parts, so the reviewer's test layouts failed that LVS.
@@ -233,7 +239,8 @@ sound.
      - low
      - Straps on TopMetal1 at 1.64 um or wider (15 cuts over a 2.4 um rail), the TopVia1 figure
        taken into the EM check (doc/row.rst).
-     - The EM check (step 2) and the block's grid (step 3), pending as review:C7.
+     - The EM check holds the TopVia1 figure (``row.EM_LIMITS``). The via stacks of the
+       block's grid come with step 3 (pending as review:C7).
    * - C8
      - VB is thin Metal3 (about 0.5 ohm per um) and carries about 1.7 uA of base current per
        tail, so fed from one end it loses 5 mV in about 380 um.
@@ -247,8 +254,108 @@ sound.
      - low
      - The generators size tail wires for 1.15 mA, and the bias cell's width follows its
        res_bcs current.
-     - ``tests/test_generators.py`` (the width for the current). The EM check (step 2).
+     - ``tests/test_generators.py`` (the width for the current), and the EM check at the
+       generators' 1.15 mA.
 
 The drop and the swing of study 1 agree with hand values. At hbt_typ, 27 C and 3.0 V the drop
 is 236.4 mV against V_REF / 5 = 235 mV, and the swing at res_typ is 192 to 202 mV against
 R_C x I_TAIL = 200.3 ohm x 1.0 mA = 200 mV.
+
+Review of the second step's changes
+-----------------------------------
+
+The second step drew ``cml_ef_1`` (joined pull-down collectors, V_S + I*R_DEG = 1.0 V) and
+``cml_mux2_1``, set V_REF to 1.175 V +-0.5 %, added the headroom bench over every HBT and RES
+corner, the level check and the EM check. One reviewer who had no part in these changes read the
+requirements, the plan and a summary of the changes, not the code, and ran its own schematic decks
+with the kit's models over the bench's 72 conditions. Its margins agreed with the bench's on the
+extracted cells to 1 mV. It found the joined collectors, the follower as an L2 driver, the bias
+cell with up to 80 tails on VB and the degeneration drop sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The tail's V_CB at the clock crossing had +7 mV of margin at hbt_wcs, res_bcs, -40 C,
+       2.85 V and the top of V_REF. With the kit's HBT mismatch model the reviewer's decks gave
+       sigma = 9.7 mV there, and 28 of 100 samples broke -0.3 V.
+     - high
+     - The followers of ``cml_ef_1`` have two emitters, so the clock sits about 20 mV higher. The
+       margins at the nominal model are now +42 mV (V_CB) and +52 mV (tail V_CE).
+     - Rows ``latch_on_vcb_mismatch``, ``latch_on_vce_mismatch``, ``bias_on_vce_mismatch`` and
+       ``mux2_on_vcb_mismatch`` of ``signoff/headroom.toml``, 30 mismatch samples each at the
+       worst condition. Smallest margins +12, +29, +23 and +12 mV (doc/headroom.rst).
+   * - S2
+     - Counting a bar contact by its area credited up to 1.8 times the current of the densest
+       legal row of square contacts, and the specification gives no ContBar figure. Counted at
+       the contact pitch, an R_DEG head holds 6 cuts (1.08 mA at 60 %) and an Nx = 1 collector 5
+       (0.9 mA at 60 %), both under the 1.15 mA of a tail.
+     - high
+     - The EM check counts a bar as the square cuts that fit in it at the least cut space. The
+       bleed of ``cml_bias`` is widened to 0.98 um for it. The tail collectors, the R_DEG bars
+       and the load bars still fall short and are open rows of the pending list until the sizing
+       study sets the tail's Nx, the resistor widths or the unit current.
+     - ``tests/test_em.py`` (bars just inside and past a cut) and ``make em``, which fails on any
+       shortfall that the pending list does not name.
+   * - S3
+     - The headroom budget holds no supply drop. 10 mV less VCC at the cell moves the tail's V_CB
+       by about 10 mV, and VB drops 5 to 11 mV along 500 um of a row with 40 tails.
+     - medium
+     - A VCC, VEE and VB drop budget inside the headroom margin, with the bench run at the supply
+       less that budget, once the block's grid sets it.
+     - The routed block (step 3), pending as review:S3.
+   * - S4
+     - The tail's V_CB at the crossing falls about 0.5 mV per mV of swing, so a swing much over
+       200 mV breaks the rule at the worst condition (-0.317 V at 250 mV in the reviewer's decks).
+     - medium
+     - The sizing study treats the tail's V_CB at the crossing as a hard limit and states its
+       margin, with the follower's Nx and current among its parameters.
+     - The sizing study (step 4), pending as review:S4.
+   * - S5
+     - The bench takes DC operating points only. In transient, with 10 ps edges at 10 GHz, the
+       tail's V_CB dipped 11 to 21 mV further than at DC, and VB bounced 10 to 28 mV peak to peak
+       with no decoupling.
+     - medium
+     - A transient headroom row on the divide-by-2 and later on the routed block, and VB
+       decoupling sized by a bench with the block's tail count.
+     - The sizing bench and the block (steps 3 and 4), pending as review:S5.
+   * - S6
+     - The EM check measures only where a generator records a current, so an unrecorded wire
+       is never checked.
+     - medium
+     - Each generator records every current path it draws. The joined NC bar of ``cml_ef_1`` is
+       probed segment by segment. Taking each net's current from the extracted operating point
+       and failing on any loaded net without a probe is still open.
+     - ``make em``. The net-by-net form is pending as review:S6.
+   * - S7
+     - The headroom bench's CI time was not measured.
+     - low
+     - Measured under ``taskset -c 0,1`` (doc/ci_budget.rst).
+     - doc/ci_budget.rst.
+   * - S8
+     - No circuit produces V_REF, so its +-0.5 % has no stated source. A +1 % error costs 2 mV of
+       V_CB, so the figure itself matters little.
+     - low
+     - The source, its forcing circuit and their error over temperature and dose are to be named.
+     - Pending as review:S8.
+   * - S9
+     - The level check did not check pairing, so A from one follower and A_N from another passed.
+       It sets no bound on the fan-out of a follower or on the tails per VB net.
+     - low
+     - Every input pair must be driven by one output pair of one instance, in either order
+       (``bottomrail/levels.py``). The fan-out bounds come with the sizing study.
+     - ``tests/test_levels.py`` (split, shared and unrelated pairs). Fan-out pending as
+       review:S9.
+
+A finding of our own came with the EM check. The row template (doc/row.rst) set the strap pitch
+from the row density (0.08 mA per um), but a cell's current enters its rails at a few points. A latch puts its whole
+tail current, 1.15 mA, into VEE at the foot of R_DEG, so two cells facing each other can put
+2.3 mA into one strap pitch of a shared rail, over its 1.92 mA. The EM check now sums a cell's own
+entries within one strap pitch. Both rows and the neighbouring cells are the block's EM check's
+(review:C1, step 3).

@@ -128,10 +128,12 @@ is res_bcs, where the tail carries about 1.13 mA, so the generators size tail wi
 
    * - Item
      - Value
-   * - Metal1, Metal2 to Metal5, TopMetal1
-     - 1.0, 2.0, 15 mA per um of width
-   * - Cont, Via1 to Via4
-     - 0.3, 0.4 mA per cut
+   * - Metal1, Metal2 to Metal5, TopMetal1, TopMetal2
+     - 1.0, 2.0, 15, 16 mA per um of width
+   * - Metal1 0.16 to 0.36 um wide, Metal2 to Metal5 0.2 to 0.3 um wide
+     - 0.36, 0.6 mA per line
+   * - Cont, Via1 to Via4, TopVia1, TopVia2
+     - 0.3, 0.4, 1.4, 10 mA per cut
    * - rppd
      - 1.2 mA per um of width
    * - Highest supply current of a row cell, on either rail
@@ -149,15 +151,39 @@ of both rows over one full strap pitch when those contacts crowd towards it, whi
 - A cell that draws more than 0.08 mA per um of width must be made wider. ``cml_latch_1`` draws
   at most 1.15 mA over 32.64 um. ``cml_bias`` draws IREF and its bleed, at most 1.71 mA on VEE,
   and its generator widens it to 21.6 um for that.
-- A cell whose current on one rail exceeds 1.92 mA cannot be fed by the rails alone and needs a
-  supply pin of its own, outside the rail band, tied to a strap. This applies to ``cml_drv_1``.
+- A cell whose entries within one strap pitch of a rail exceed 1.92 mA cannot be fed by the rails
+  alone and needs a supply pin of its own, outside the rail band, tied to a strap. This applies
+  to ``cml_drv_1``.
 - The end of a row is fed from one side only, so a strap or a tie to the core ring must lie
   within half a strap pitch (6 um) of every row end.
 - Each strap's via stack collects up to 2 x 0.08 mA/um x 12 um = 1.92 mA from each side. At
   80 % of 0.4 mA per cut that needs at least 12 cuts on every via level. We plan the straps on
-  TopMetal1 at 1.64 um or wider, which holds 15 cuts of each via level over a 2.4 um rail. The
-  SG13G2 process specification's TopVia1 figure is not in our EM list yet, and the block's EM
-  check must add it.
+  TopMetal1 at 1.64 um or wider, which holds 15 cuts of each via level over a 2.4 um rail.
+
+The EM check (``make em``, ``bottomrail/em.py``) measures what each cell draws, from its built GDS,
+at the places where its generator records a current (EM probes): the width of a wire across its
+flow, the cuts of a via or contact array, the width of an rppd body, and each rail. The current of
+a probe is the worst over the corners that the generator sizes with (1.15 mA for a tail). A probe
+whose layer or shape is missing fails. The wires of a tail source are its collector node down from
+the lower pair's emitters, its emitter, R_DEG and the foot of R_DEG. Every other wire is held to
+80 %, the lower pair's collectors and the follower's path included.
+
+A cell's current enters each rail at a few points (the foot of each R_DEG, the head of each load,
+the collector of each follower). The check adds a cell's entries that lie within one strap pitch
+of each other and holds the sum to what the rail carries, 1.92 mA. ``cml_ef_1`` draws 2.3 mA on
+each rail, and its floorplan puts its two entries on each rail 16 um apart for that. The other
+row on a shared rail and the neighbouring cells add to the same segment, and only the block's EM
+check can see them (design review C1).
+
+The kit's PCells draw bar contacts, one bar across each rppd head and each npn13G2 collector and
+base. The specification gives its contact figure per square cut of 0.16 um and no figure for a
+bar (ContBar), so we count a bar as the square cuts that fit in it at the least contact space
+(0.34 um pitch). A 1.86 um bar of an R_DEG head then holds 6 cuts, 1.08 mA at the tail's 60 %,
+under the 1.15 mA of a tail at res_bcs, and the 1.65 um collector bar of an Nx = 1 tail holds 5,
+0.9 mA. These shortfalls, and those of the 1.5 um loads, are open rows of ``signoff/pending``
+until the sizing study sets the tail's Nx, the resistor widths or the unit current. ``make em``
+fails on any shortfall that the pending list does not name, and on a pending row that no
+shortfall matches.
 
 The VEE drop between the bias cell and a tail must stay under 5 mV, which keeps the tail current
 within 2 % of its design value. The drop along VB counts in the same budget. VB is 0.2 um of
@@ -168,7 +194,9 @@ Pins and keep-out
 -----------------
 
 - Signal pins are Metal2 rectangles, 0.2 um by 0.84 um, centred on the x tracks at
-  0.24 + 0.48 k um. The outermost track on each side carries no pin.
+  0.24 + 0.48 k um. The outermost track on each side carries no pin. A pin that carries a bias
+  current is wider, so that enough Via1 fit under it (IREF of ``cml_bias``: 0.72 um, four Via1
+  for 1.15 mA), and is still centred on its track.
 - The block routes on tracks of 0.48 um in x and 0.42 um in y, both offset by half a pitch
   from the cell origin, so that a flipped cell keeps its pins on tracks.
 - No cell metal above Metal1 lies within 1.44 um of the top and bottom edges (half the rail

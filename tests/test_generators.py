@@ -6,8 +6,9 @@ import pytest
 
 from bottomrail.cell import ROOT, draw, load_generator, resolve
 from bottomrail.devices import ParameterError
+from bottomrail.library import cell_names
 
-CELLS = ["cml_bias", "cml_latch_1"]
+CELLS = cell_names()
 
 
 def past_limits(parameter):

@@ -3,8 +3,9 @@ import pytest
 
 from bottomrail import row, tech
 from bottomrail.cell import Context, draw, load_generator
+from bottomrail.library import cell_names
 
-CELLS = ["cml_bias", "cml_latch_1"]
+CELLS = cell_names()
 
 
 def dbu(value):
@@ -126,7 +127,8 @@ def test_signal_pins_on_inner_tracks(built):
         boxes = [polygon.bbox() for polygon in pins.each() if polygon.bbox().contains(point)]
         assert len(boxes) == 1, name
         assert boxes[0].center().x in tracks, name
-        assert boxes[0].width() == dbu(row.PIN_WIDTH), name
+        # a pin that carries a bias current (IREF) is wider, for its vias
+        assert boxes[0].width() >= dbu(row.PIN_WIDTH), name
 
 
 def test_rail_band_free_above_metal1(built):

@@ -1,8 +1,11 @@
+import math
+
 from bottomrail import floorplan as fp
-from bottomrail import row
+from bottomrail import row, tech
 from bottomrail.cell import Parameter
 from bottomrail.devices import ParameterError
-from bottomrail.tail import Tail, collector_landing, tail_wire_width
+from bottomrail.tail import LANDING, Tail, collector_landing, tail_wire_width
+from bottomrail.wiring import VIA_ENCLOSURE, VIA_SIZE, VIA_SPACE
 
 CELL = "cml_bias"
 
@@ -20,7 +23,7 @@ PARAMETERS = {
     "r_deg": Parameter(235.0, 20.0, 5000.0, "ohm"),
     "w_deg": Parameter(2.0, 0.5, 4.0, "um", grid=0.01),
     "r_bleed": Parameter(2500.0, 1000.0, 6000.0, "ohm"),
-    "w_bleed": Parameter(0.5, 0.5, 2.0, "um", grid=0.01),
+    "w_bleed": Parameter(0.0, 0.0, 2.0, "um", grid=0.01, about="0 for the narrowest that carries the bleed current"),
     "width": Parameter(0.0, 0.0, 480.0, "um", grid=row.SITE_WIDTH, about="0 for the narrowest"),
 }
 
@@ -28,6 +31,35 @@ VB_HIGHEST = 1.25             # V, VB over every corner, for the bleed current
 SIDE = 1.75                   # from a device centre to a wire passing beside its emitter
 LINK_WIDTH = 0.3
 IREF_Y = (fp.BOTTOM_ROW_Y + fp.TOP_ROW_Y) / 2
+RPPD_BAR_INSET = 0.14         # the kit's rppd contact bar is this much shorter than w
+VIA_PITCH = VIA_SIZE + VIA_SPACE
+
+
+def wire_width(layer, current):
+    """Narrowest wire, on a 0.01 um step, that carries the current at the EM share of every wire."""
+    width = current / row.em_current(layer, 1.0)
+    return max(0.3, math.ceil(width * 100 - 1e-6) / 100)
+
+
+def cuts_for(layer, current):
+    return math.ceil(current / row.em_current(layer, cuts=1) - 1e-9)
+
+
+def bleed_width(current):
+    """Narrowest rppd whose body and contact bars both carry the bleed current."""
+    body = current / row.em_current("rppd", 1.0)
+    cuts = cuts_for("Cont", current)
+    bar = cuts * (tech.RULES["Cnt.a"] + tech.RULES["Cnt.b"]) - tech.RULES["Cnt.b"] + RPPD_BAR_INSET
+    return max(0.5, math.ceil(max(body, bar) * 100 - 1e-6) / 100)
+
+
+def via_box_height(width, cuts):
+    """Height of a box of this width that holds the cuts in the rows of Wiring.vias."""
+    columns = int(math.floor((width - 2 * VIA_ENCLOSURE + VIA_SPACE) / VIA_PITCH + 1e-9))
+    if columns < 1:
+        raise ParameterError(f"a {width} um box holds no Via1 column")
+    rows = math.ceil(cuts / columns)
+    return round(rows * VIA_PITCH - VIA_SPACE + 2 * VIA_ENCLOSURE, 6)
 
 
 def draw(context, p):
@@ -35,6 +67,8 @@ def draw(context, p):
     yb, yt = fp.BOTTOM_ROW_Y, fp.TOP_ROW_Y
     feed = max(0.6, round(p["i_ref"] / row.em_current("Metal1", 1.0) + 0.005, 2))
     branch = tail_wire_width("Metal2", p["i_ref"])
+    i_bleed = VB_HIGHEST / (fp.RES_LOWEST * p["r_bleed"]) * 1e3
+    supply = p["i_ref"] + i_bleed
 
     # COLUMNS: REFERENCE UNDER ITS DIODE, HELPER UNDER ITS DIODE, R_DEG, BLEED
     ref_outline = fp.npn_width(p["nx_ref"])
@@ -47,23 +81,28 @@ def draw(context, p):
                      x_ref, helper.bbox.right + fp.DEVICE_GAP)
 
     # bleed stands from the VEE rail, which takes its lower head, up to about the top row
+    narrowest = bleed_width(i_bleed)
+    w_bleed = p["w_bleed"] or narrowest
+    if w_bleed < narrowest - 1e-9:
+        raise ParameterError(f"parameter w_bleed = {w_bleed} um is under the {narrowest} um that carries the "
+                             f"bleed current of {i_bleed:.3f} mA at r_bleed = {p['r_bleed']} ohm")
     x0 = reference.right + fp.RPPD_GAP + fp.RPPD_MARGIN_X
     y0 = fp.TAP_CLEAR + fp.RPPD_MARGIN_Y
-    bleed = devices.rppd(cell, "XRBLEED", p["r_bleed"], p["w_bleed"], x0, y0)
+    bleed = devices.rppd(cell, "XRBLEED", p["r_bleed"], w_bleed, x0, y0)
     if y0 + bleed.length + fp.RPPD_MARGIN_Y > row.CELL_HEIGHT - row.RAIL_WIDTH / 2 - 0.5:
-        raise ParameterError(f"parameter r_bleed = {p['r_bleed']} ohm at w_bleed = {p['w_bleed']} um is "
+        raise ParameterError(f"parameter r_bleed = {p['r_bleed']} ohm at w_bleed = {w_bleed} um is "
                              f"too long ({bleed.length} um) for the cell height")
 
-    supply = p["i_ref"] + VB_HIGHEST / (fp.RES_LOWEST * p["r_bleed"]) * 1e3
-    width = max(fp.cell_width(x0 + p["w_bleed"] + fp.RPPD_MARGIN_X), row.width_for_current(supply))
+    width = max(fp.cell_width(x0 + w_bleed + fp.RPPD_MARGIN_X), row.width_for_current(supply))
     frame = context.frame(width, p["width"])
     frame.draw()
     reference.draw_wires()
 
     # DIODE EMITTERS DOWN TO THE COLLECTORS BELOW
-    for diode, device, current in ((d1, reference.q, p["i_ref"]), (d2, helper, p["i_ref"] / 4)):
+    helper_branch = max(branch, wire_width("Metal2", i_bleed))
+    for diode, device, current, wire in ((d1, reference.q, p["i_ref"], branch), (d2, helper, i_bleed, helper_branch)):
         landing = collector_landing(wiring, device, current)
-        wiring.vwire("Metal2", diode["E"].center().x, landing, yt, branch)
+        wiring.vwire("Metal2", diode["E"].center().x, landing, yt, wire)
 
     # XQD2 COLLECTOR AND BASE TO VCC
     rail_bottom = row.CELL_HEIGHT - row.RAIL_WIDTH / 2
@@ -74,10 +113,15 @@ def draw(context, p):
     wiring.vwire("Metal1", x_side, base.bottom, rail_bottom + 0.1, LINK_WIDTH)
 
     # IREF: XQD1 COLLECTOR AND BASE, THEN THE HELPER BASE
+    # The collector strip is only 0.24 um high, so IREF enters it through Metal1 as high as the feed.
     collector, base = d1["C"], d1["B"]
     x_side = d1["E"].center().x - SIDE
-    wiring.vwire("Metal1", x_side, IREF_Y - feed / 2, collector.top, feed)
-    wiring.rect("Metal1", x_side, collector.bottom, collector.right, collector.top)
+    neck_top = collector.bottom + feed
+    if x_side - feed / 2 < 0 or neck_top > rail_bottom - tech.RULES["M1.e"]:
+        raise ParameterError(f"parameter i_ref = {p['i_ref']} mA needs a {feed} um Metal1 feed into "
+                             f"{d1.name}, which does not fit in the cell")
+    wiring.vwire("Metal1", x_side, IREF_Y - feed / 2, neck_top, feed)
+    wiring.rect("Metal1", x_side, collector.bottom, collector.right, neck_top)
     wiring.rect("Metal1", x_side, base.bottom, base.right, base.top)
     x_far = helper["E"].center().x + SIDE
     wiring.hwire("Metal1", x_side - feed / 2, x_far + LINK_WIDTH / 2, IREF_Y, LINK_WIDTH)
@@ -86,23 +130,86 @@ def draw(context, p):
     wiring.vwire("Metal1", x_far, base.bottom, IREF_Y, LINK_WIDTH)
     wiring.rect("Metal1", base.left, base.bottom, x_far + LINK_WIDTH / 2, base.top)
 
-    # HELPER EMITTER DRIVES VB
+    # HELPER EMITTER ONTO VB
+    # The stub and its Via2 carry only the base currents of the block's tails.
     emitter = helper["E"]
     x = emitter.center().x
     wiring.vwire("Metal2", x, row.VB_Y - 0.26, emitter.center().y, 0.6)
     wiring.via_at("Via2", x, row.VB_Y)
 
-    # BLEED FROM VB TO VEE
-    head = bleed["2"]
-    wiring.vias("Via1", head.left, head.bottom, head.right, head.top, enclosure=(0.05, 0.05))
-    x = head.center().x
-    wiring.vwire("Metal2", x, row.VB_Y - 0.26, head.top, max(LINK_WIDTH, head.width()))
-    wiring.via_at("Via2", x, row.VB_Y)
-    foot = bleed["1"]
+    # HELPER EMITTER TO THE BLEED HEAD
+    # The bleed has a Metal2 run of its own, under the pad of XRDEG's head, so that its current
+    # stays off the 0.2 um VB line.
+    head, foot = bleed["2"], bleed["1"]
+    x_bleed = head.center().x
+    run = wire_width("Metal2", i_bleed)
+    run_top = reference.r["2"].bottom - tech.RULES["Mn.e"]
+    y_run = run_top - run / 2
+    wiring.hwire("Metal2", x, x_bleed + run / 2, y_run, run)
+    head_cuts = cuts_for("Via1", i_bleed)
+    pad_top = head.bottom + max(head.height(), via_box_height(head.width(), head_cuts))
+    wiring.rect("Metal1", head.left, head.bottom, head.right, pad_top)
+    if wiring.vias("Via1", head.left, head.bottom, head.right, pad_top) < head_cuts:
+        raise ParameterError(f"{bleed.name}: its head holds fewer than {head_cuts} Via1")
+    wiring.vwire("Metal2", x_bleed, y_run - run / 2, pad_top, run)
+
+    # BLEED FOOT TO VEE
     wiring.rect("Metal1", foot.left, row.RAIL_WIDTH / 2 - 0.1, foot.right, foot.top)
 
     # PIN
-    tracks = row.pin_tracks(frame.width)
+    # IREF needs a Metal2 pin wider than the track pins and Via1 for its whole current.
+    pin_width = max(row.PIN_WIDTH, wire_width("Metal2", p["i_ref"]))
+    pin_cuts = cuts_for("Via1", p["i_ref"])
+    pin_length = max(row.PIN_LENGTH, via_box_height(pin_width, pin_cuts))
+    clear = d1["E"].center().x - branch / 2 - tech.RULES["Mn.e"]
+    tracks = [track for track in row.pin_tracks(frame.width)
+              if track - pin_width / 2 > 0 and track + pin_width / 2 <= clear]
+    if not tracks:
+        raise ParameterError(f"parameter i_ref = {p['i_ref']} mA needs a {pin_width} um IREF pin, which does "
+                             f"not fit beside the emitter branch of {d1.name}")
     x = fp.nearest_track(d1["E"].center().x - 1.3, tracks)
-    wiring.via_at("Via1", x, IREF_Y)
-    frame.signal_pin("IREF", x, IREF_Y)
+    pin = (x - pin_width / 2, IREF_Y - pin_length / 2, x + pin_width / 2, IREF_Y + pin_length / 2)
+    frame.pin(row.PIN_LAYER, "IREF", *pin)
+    if wiring.vias("Via1", *pin) < pin_cuts:
+        raise ParameterError(f"the IREF pin holds fewer than {pin_cuts} Via1")
+
+    # EM PROBES: RAILS, IREF INTO XQD1
+    # VCC feeds the helper with the bleed current; the base currents of a block's tails come on top
+    # and belong to the block's own EM figures. The XQD2 base is entered at the whole diode current,
+    # which bounds it.
+    probes = context.probes
+    probes.rail_total("VCC", i_bleed)
+    probes.rail_total("VEE", supply)
+    probes.rail_entry("VCC", f"{d2.name} collector", d2["C"].center().x, i_bleed)
+    probes.rail_entry("VCC", f"{d2.name} base", d2["E"].center().x + SIDE, i_bleed)
+    probes.rail_entry("VEE", f"{bleed.name} foot", foot.center().x, i_bleed)
+    probes.wire("IREF pin", row.PIN_LAYER, x, IREF_Y, "y", p["i_ref"])
+    probes.cuts("IREF Via1", "Via1", pin, p["i_ref"])
+    collector = d1["C"]
+    x_side = d1["E"].center().x - SIDE
+    probes.wire("IREF feed", "Metal1", x_side, (IREF_Y + feed / 2 + d1["B"].bottom) / 2, "y", p["i_ref"])
+    probes.wire(f"{d1.name} collector neck", "Metal1", max(x_side + feed / 2, collector.left) + 0.05,
+                (collector.bottom + neck_top) / 2, "x", p["i_ref"])
+    probes.cuts(f"{d1.name} collector Cont", "Cont", collector, p["i_ref"])
+
+    # DIODE EMITTERS, XQD2 TO VCC
+    for diode, device, current, tail in ((d1, reference.q, p["i_ref"], True), (d2, helper, i_bleed, False)):
+        landing_top = device["C"].top + LANDING
+        probes.wire(f"{diode.name} emitter to {device.name}", "Metal2", diode["E"].center().x,
+                    (landing_top + diode["E"].bottom) / 2, "y", current, tail=tail)
+    collector = d2["C"]
+    probes.cuts(f"{d2.name} collector Cont", "Cont", collector, i_bleed)
+    probes.wire(f"{d2.name} collector to VCC", "Metal1", collector.center().x,
+                (collector.top + rail_bottom) / 2, "y", i_bleed)
+
+    # HELPER EMITTER THROUGH ITS OWN RUN AND THE BLEED TO VEE
+    probes.wire(f"{helper.name} emitter to {bleed.name}", "Metal2", (emitter.right + reference.r.bbox.left) / 2,
+                y_run, "x", i_bleed)
+    probes.wire(f"{bleed.name} riser", "Metal2", x_bleed, (run_top + head.bottom) / 2, "y", i_bleed)
+    probes.cuts(f"{bleed.name} head Via1", "Via1", (head.left, head.bottom, head.right, pad_top), i_bleed)
+    probes.cuts(f"{bleed.name} head Cont", "Cont", head, i_bleed)
+    probes.rppd(bleed.name, x_bleed, (foot.top + head.bottom) / 2, i_bleed)
+    probes.cuts(f"{bleed.name} foot Cont", "Cont", foot, i_bleed)
+    if foot.bottom > row.RAIL_WIDTH / 2:
+        probes.wire(f"{bleed.name} foot to VEE", "Metal1", x_bleed, (foot.bottom + row.RAIL_WIDTH / 2) / 2, "y",
+                    i_bleed)

@@ -1,0 +1,54 @@
+from bottomrail import row
+from bottomrail.cell import Parameter
+from bottomrail.stack import Pair, Stack
+
+CELL = "cml_mux2_1"
+
+PORTS = [
+    ("D0", "INPUT", "SIGNAL"),
+    ("D0_N", "INPUT", "SIGNAL"),
+    ("D1", "INPUT", "SIGNAL"),
+    ("D1_N", "INPUT", "SIGNAL"),
+    ("S", "INPUT", "SIGNAL"),
+    ("S_N", "INPUT", "SIGNAL"),
+    ("Y", "OUTPUT", "SIGNAL"),
+    ("Y_N", "OUTPUT", "SIGNAL"),
+    ("VB", "INPUT", "SIGNAL"),
+    ("VCC", "INOUT", "POWER"),
+    ("VEE", "INOUT", "GROUND"),
+]
+
+PARAMETERS = {
+    "nx_select": Parameter(1, 1, 1, integer=True,
+                           about="emitters of each select-pair device, 1 only because a wider device does "
+                                 "not fit beside the tail under data pairs of Nx = 1"),
+    "nx_d1": Parameter(1, 1, 10, integer=True, about="emitters of each D1-pair device"),
+    "nx_d0": Parameter(1, 1, 10, integer=True, about="emitters of each D0-pair device"),
+    "nx_tail": Parameter(1, 1, 1, integer=True,
+                         about="emitters of the tail source, 1 only because a wider tail does not fit "
+                               "between the select devices under data pairs of Nx = 1"),
+    "i_tail": Parameter(1.15, 0.2, 1.28, "mA",
+                        about="largest tail current over the corners, which sizes the wires; above 1.28 mA "
+                              "the four Via1 on the collector strip of an Nx = 1 data device carry too little"),
+    "r_load": Parameter(200.0, 133.0, 240.0, "ohm",
+                        about="load resistance; at 1.5 um wide 133 ohm gives the shortest rppd body "
+                              "and 240 ohm the longest that fits under the VCC rail"),
+    "w_load": Parameter(1.5, 1.0, 1.8, "um", grid=0.01,
+                        about="load width; at 200 ohm 1.0 um gives the shortest rppd body and 1.8 um "
+                              "the longest that fits under the VCC rail"),
+    "r_deg": Parameter(235.0, 100.0, 855.0, "ohm",
+                       about="degeneration resistance; at 2 um wide 100 ohm gives the shortest rppd "
+                             "body and 855 ohm the longest that fits beside the lower row"),
+    "w_deg": Parameter(2.0, 1.15, 4.0, "um", grid=0.01,
+                       about="degeneration width; under 1.15 um its head holds too few Via1 for 1.15 mA"),
+    "width": Parameter(0.0, 0.0, 480.0, "um", grid=row.SITE_WIDTH, about="0 for the narrowest"),
+}
+
+
+def draw(context, p):
+    stack = Stack(context, p,
+                  upper=(Pair("XQD1A", "XQD1B", "nx_d1", pins=("D1", "D1_N")),
+                         Pair("XQD0A", "XQD0B", "nx_d0", pins=("D0", "D0_N"))),
+                  lower=Pair("XQS1", "XQS0", "nx_select", pins=("S", "S_N")),
+                  out="Y", out_n="Y_N")
+    stack.draw()

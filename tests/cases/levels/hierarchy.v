@@ -1,0 +1,21 @@
+// A block that instantiates a module of its own file.
+module stage (clk, clk_n, vb, q, q_n, VCC, VEE);
+  input clk, clk_n, vb;
+  output q, q_n;
+  inout VCC, VEE;
+  wire m, m_n;
+
+  cml_latch_1 XMASTER (.D(q_n), .D_N(q), .CLK(clk), .CLK_N(clk_n), .Q(m), .Q_N(m_n), .VB(vb), .VCC(VCC), .VEE(VEE));
+  cml_latch_1 XSLAVE (.D(m), .D_N(m_n), .CLK(clk_n), .CLK_N(clk), .Q(q), .Q_N(q_n), .VB(vb), .VCC(VCC), .VEE(VEE));
+endmodule
+
+module hierarchy (clk, clk_n, iref, q, q_n, VCC, VEE);
+  (* cml_level = "L2" *) input clk, clk_n;
+  (* cml_level = "ref" *) input iref;
+  output q, q_n;
+  inout VCC, VEE;
+  wire vb;
+
+  cml_bias XBIAS (.IREF(iref), .VB(vb), .VCC(VCC), .VEE(VEE));
+  stage XSTAGE (.clk(clk), .clk_n(clk_n), .vb(vb), .q(q), .q_n(q_n), .VCC(VCC), .VEE(VEE));
+endmodule

@@ -1,0 +1,12 @@
+// A level attribute on an output.
+module level_on_output (clk, clk_n, iref, q, q_n, VCC, VEE);
+  (* cml_level = "L2" *) input clk, clk_n;
+  (* cml_level = "ref" *) input iref;
+  (* cml_level = "L1" *) output q, q_n;
+  inout VCC, VEE;
+  wire vb, m, m_n;
+
+  cml_bias XBIAS (.IREF(iref), .VB(vb), .VCC(VCC), .VEE(VEE));
+  cml_latch_1 XMASTER (.D(q_n), .D_N(q), .CLK(clk), .CLK_N(clk_n), .Q(m), .Q_N(m_n), .VB(vb), .VCC(VCC), .VEE(VEE));
+  cml_latch_1 XSLAVE (.D(m), .D_N(m_n), .CLK(clk_n), .CLK_N(clk), .Q(q), .Q_N(q_n), .VB(vb), .VCC(VCC), .VEE(VEE));
+endmodule

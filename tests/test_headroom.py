@@ -152,8 +152,8 @@ def test_missing_operating_points(tmp_path):
         headroom.run_post(tmp_path, [("XDUT", "dut")], 1, 1)
 
 
-@pytest.mark.parametrize("case,message", [("garbled.raw", "unparsed value line 'one point two'"),
-                                          ("short.raw", "3 values for 2 variables at 2 points")])
+@pytest.mark.parametrize("case,message", [("garbled_raw.txt", "unparsed value line 'one point two'"),
+                                          ("short_raw.txt", "3 values for 2 variables at 2 points")])
 def test_garbled_operating_points(case, message):
     with pytest.raises(HeadroomError, match=message):
         headroom.read_raw(os.path.join(CASES, case))

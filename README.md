@@ -18,7 +18,7 @@ Both commands start from a fresh clone and do their own set-up.
     make            # build the library: GDS and LEF of every cell into build/
     make test       # pytest, the EM check and `signoff run` on every configuration in signoff/
 
-`make views` copies freshly built LEF into `lef/`, which is committed and compared with a rebuild by sign-off. `make pitch-sweep` reruns the device placement study of doc/row.rst (about 5 minutes). `make em` measures every cell's wires, cuts and resistors from its GDS against the electromigration limits (doc/row.rst). `python3 -m bottomrail.levels BLOCK.v` checks that every input of a block netlist is driven at its own level. `make headroom-table` prints the table of doc/headroom.rst from the last run of `signoff/headroom.toml`.
+`make views` copies freshly built LEF into `lef/`, which is committed and compared with a rebuild by sign-off. `make pitch-sweep` reruns the device placement study of doc/row.rst (about 5 minutes). `make em` measures every cell's wires, cuts and resistors from its GDS against the electromigration limits (doc/row.rst). `python3 -m bottomrail.levels BLOCK.v` checks that every input of a block netlist is driven at its own level and every input pair by one output pair. `make headroom-table` prints the table of doc/headroom.rst from the last run of `signoff/headroom.toml`.
 
 ## Tools
 

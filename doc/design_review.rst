@@ -270,7 +270,9 @@ corner, the level check and the EM check. One reviewer who had no part in these 
 requirements, the plan and a summary of the changes, not the code, and ran its own schematic decks
 with the kit's models over the bench's 72 conditions. Its margins agreed with the bench's on the
 extracted cells to 1 mV. It found the joined collectors, the follower as an L2 driver, the bias
-cell with up to 80 tails on VB and the degeneration drop sound.
+cell with up to 80 tails on VB and the degeneration drop sound. The reviewer's own figures below
+(mismatch spread, transient dips, VB bounce, swing sweep) come from its decks, which are not part
+of the project and cannot be rerun from it. The figures of the fixes name the rows that made them.
 
 .. list-table::
    :header-rows: 1

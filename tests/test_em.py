@@ -159,7 +159,7 @@ def test_cut_drawn_twice_counts_once(tmp_path):
     assert failures == 0 and "5 Via1" in text
 
 
-@pytest.mark.parametrize("length, count, passes", [(1.86, 6, True), (1.855, 5, False)])
+@pytest.mark.parametrize("length, count, passes", [(1.86, 6, True), (1.859, 5, False)])
 def test_bar_contact_at_the_cut_pitch(tmp_path, length, count, passes):
     # 6 cuts of 0.16 um at 0.18 um space need 1.86 um of bar; 6 cuts at 60 % of 0.3 mA carry 1.08 mA
     shapes = [("Cont", (0, 0, length, 0.16))]

@@ -288,3 +288,11 @@ def test_table_keeps_mismatch_apart(tmp_path):
     assert "from 1 nominal runs and 1 mismatch samples" in text
     assert "1.300 to 1.300" in text and "1.380" not in text
     assert "mismatch\n     - +20" in text and "nominal\n     - +100" in text
+
+
+def test_non_finite_operating_point_fails(tmp_path):
+    vectors = pair_vectors(SAFE, SAFE)
+    vectors["v(c1)"] = [float("nan")]
+    write_raw(tmp_path / "headroom.raw", vectors)
+    with pytest.raises(HeadroomError, match="not finite"):
+        headroom.read_raw(tmp_path / "headroom.raw")

@@ -171,9 +171,10 @@ the lower pair's emitters, its emitter, R_DEG and the foot of R_DEG. Every other
 A cell's current enters each rail at a few points (the foot of each R_DEG, the head of each load,
 the collector of each follower). The check adds a cell's entries that lie within one strap pitch
 of each other and holds the sum to what the rail carries, 1.92 mA. ``cml_ef_1`` draws 2.3 mA on
-each rail, and its floorplan puts its two entries on each rail 16 um apart for that. The other
-row on a shared rail and the neighbouring cells add to the same segment, and only the block's EM
-check can see them (design review C1).
+each rail, and its floorplan puts its two entries on each rail 16 um apart for that (``make em``
+prints the entries and the window that holds them). The other row on a shared rail and the
+neighbouring cells add to the same segment, and only the block's EM check can see them (design
+review C1).
 
 The kit's PCells draw bar contacts, one bar across each rppd head and each npn13G2 collector and
 base. The specification gives its contact figure per square cut of 0.16 um and no figure for a

@@ -123,9 +123,40 @@ def test_build_writes_both_views(tmp_path):
 def test_bias_cell_widens_with_its_current():
     bias = load_generator("cml_bias")
     widths = []
-    for bleed in (6000.0, 1000.0):
+    for bleed in (6000.0, 1850.0):
         layout, cell = draw(bias, {"r_bleed": bleed})
         widths.append(cell.dbbox(layout.layer(189, 4)).width())
-    # 6 kohm: set by the devices; 1 kohm: 1.15 mA + 1.25 V / 0.9 kohm = 2.54 mA at 0.08 mA/um
+    # 6 kohm: set by the devices; 1.85 kohm: 1.15 mA + 1.25 V / 1.665 kohm = 1.90 mA at 0.08 mA/um
     assert widths[0] == pytest.approx(18.24)
-    assert widths[1] == pytest.approx(32.16)
+    assert widths[1] == pytest.approx(24.0)
+
+
+# RANGE ENDS
+# Every stated range end draws with the other parameters at their defaults. The ends below do not
+# yet, and stand in signoff/pending as review:H3.
+
+NOT_DRAWN = {
+    ("cml_bias", "i_ref", 3.0), ("cml_bias", "r_deg", 20.0), ("cml_bias", "r_deg", 5000.0),
+    ("cml_bias", "w_deg", 0.5), ("cml_bias", "w_bleed", 2.0),
+    ("cml_latch_1", "nx_lower", 10), ("cml_latch_1", "nx_tail", 10), ("cml_latch_1", "i_tail", 3.0),
+    ("cml_latch_1", "r_load", 50.0), ("cml_latch_1", "r_load", 1000.0), ("cml_latch_1", "w_load", 0.5),
+    ("cml_latch_1", "w_load", 4.0), ("cml_latch_1", "r_deg", 20.0), ("cml_latch_1", "r_deg", 5000.0),
+    ("cml_latch_1", "w_deg", 0.5),
+}
+
+
+def range_ends():
+    for cell in CELLS:
+        for name, parameter in load_generator(cell).PARAMETERS.items():
+            for value in (parameter.low, parameter.high):
+                if name == "width" and value == 0:
+                    continue
+                marks = ([pytest.mark.xfail(strict=True, raises=ParameterError, reason="review:H3")]
+                         if (cell, name, value) in NOT_DRAWN else [])
+                yield pytest.param(cell, name, value, marks=marks, id=f"{cell}-{name}-{value}")
+
+
+@pytest.mark.parametrize("cell,name,value", list(range_ends()))
+def test_each_range_end_draws(cell, name, value):
+    layout, top = draw(load_generator(cell), {name: value})
+    assert top.dbbox().width() > 0

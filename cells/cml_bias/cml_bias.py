@@ -22,7 +22,9 @@ PARAMETERS = {
     "i_ref": Parameter(1.15, 0.2, 3.0, "mA", about="largest reference current over the corners, which sizes the wires"),
     "r_deg": Parameter(235.0, 20.0, 5000.0, "ohm"),
     "w_deg": Parameter(2.0, 0.5, 4.0, "um", grid=0.01),
-    "r_bleed": Parameter(2500.0, 1000.0, 6000.0, "ohm"),
+    "r_bleed": Parameter(2500.0, 1850.0, 6000.0, "ohm",
+                         about="bleed from VB; under 1850 ohm the bleed and the reference together put more "
+                               "current into VEE within one strap pitch than the rail carries"),
     "w_bleed": Parameter(0.0, 0.0, 2.0, "um", grid=0.01, about="0 for the narrowest that carries the bleed current"),
     "width": Parameter(0.0, 0.0, 480.0, "um", grid=row.SITE_WIDTH, about="0 for the narrowest"),
 }

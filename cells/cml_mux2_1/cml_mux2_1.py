@@ -27,20 +27,21 @@ PARAMETERS = {
     "nx_tail": Parameter(1, 1, 1, integer=True,
                          about="emitters of the tail source, 1 only because a wider tail does not fit "
                                "between the select devices under data pairs of Nx = 1"),
-    "i_tail": Parameter(1.15, 0.2, 1.28, "mA",
-                        about="largest tail current over the corners, which sizes the wires; above 1.28 mA "
-                              "the four Via1 on the collector strip of an Nx = 1 data device carry too little"),
+    "i_tail": Parameter(1.15, 0.2, 1.2, "mA",
+                        about="largest tail current over the corners, which sizes the wires; above 1.2 mA "
+                              "the collector bar of an Nx = 1 data device, five square cuts, carries too little"),
     "r_load": Parameter(200.0, 133.0, 240.0, "ohm",
                         about="load resistance; at 1.5 um wide 133 ohm gives the shortest rppd body "
                               "and 240 ohm the longest that fits under the VCC rail"),
-    "w_load": Parameter(1.5, 1.0, 1.8, "um", grid=0.01,
-                        about="load width; at 200 ohm 1.0 um gives the shortest rppd body and 1.8 um "
-                              "the longest that fits under the VCC rail"),
+    "w_load": Parameter(1.5, 1.2, 1.8, "um", grid=0.01,
+                        about="load width; under 1.2 um the rppd body carries less than the tail current, "
+                              "and at 200 ohm 1.8 um gives the longest body that fits under the VCC rail"),
     "r_deg": Parameter(235.0, 100.0, 855.0, "ohm",
                        about="degeneration resistance; at 2 um wide 100 ohm gives the shortest rppd "
                              "body and 855 ohm the longest that fits beside the lower row"),
-    "w_deg": Parameter(2.0, 1.15, 4.0, "um", grid=0.01,
-                       about="degeneration width; under 1.15 um its head holds too few Via1 for 1.15 mA"),
+    "w_deg": Parameter(2.0, 1.6, 4.0, "um", grid=0.01,
+                       about="degeneration width; under 1.6 um the rppd body carries less than 1.15 mA at "
+                             "the tail's share of the EM figure"),
     "width": Parameter(0.0, 0.0, 480.0, "um", grid=row.SITE_WIDTH, about="0 for the narrowest"),
 }
 

@@ -31,8 +31,8 @@ bench and the level and EM checks, one stage at a time::
    * - Layouts, LEF and EM probes (four cells and the site), extraction
      - 3
      - 5 s and 3 s
-   * - pytest (503 tests, among them one ngspice run of the latch; 572 after the range-end
-       tests were added, 22 s on the full machine)
+   * - pytest (503 tests, among them one ngspice run of the latch; with the range-end tests
+       557 pass and 15 are listed misses, 18 s within the whole clean-clone ``.ci/run``)
      - 3
      - 15 s
    * - EM check of the four cells

@@ -88,7 +88,7 @@ block-em: block
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/python -m pip install --quiet pytest numpy
+	$(VENV)/bin/python -m pip install --quiet pytest numpy matplotlib
 
 # The tests draw cells in their own process, so they get a temporary folder of their own too.
 pytest: $(VENV)/bin/pytest library extract
@@ -107,12 +107,13 @@ test: pytest em block-levels block-em signoff
 
 # STUDIES
 
-# Divide-by-2 of the default point on the extracted latches, free-running and clocked at 5 and
-# 10 GHz, the first part of the sizing study (not a CI stage)
+# Sizing study of cml_latch_1 on a divide-by-2 of extracted latches (doc/sizing.rst, not a CI
+# stage); it writes the tables and plots of doc/sizing/ and reruns only what changed
+SIZING_CORES ?= 2
 sizing: $(VENV)/bin/pytest extract
-	$(VENV)/bin/python -m bottomrail.sizing --run-dir build/sizing --corner tt --corner slow --mode free --cores 2
-	$(VENV)/bin/python -m bottomrail.sizing --run-dir build/sizing --corner tt --corner slow --mode clock \
-	  --frequency 5e9 --frequency 10e9 --cores 2
+	@mkdir -p build/sizing/tmp
+	TMPDIR=build/sizing/tmp $(VENV)/bin/python -m bottomrail.sizing_study --run-dir build/sizing --doc doc/sizing \
+	  --cores $(SIZING_CORES)
 
 # Every stated range end of every generator through drc, lvs and EM (doc/row.rst, Range check)
 range-check:

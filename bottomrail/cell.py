@@ -212,6 +212,7 @@ def write_gds(layout, cell, path):
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
     options.write_context_info = False
+    options.gds2_write_timestamps = False  # the same cell gives the same bytes, so reruns can be recognised
     options.add_cell(cell.cell_index())
     layout.write(temporary, options)
     os.replace(temporary, path)

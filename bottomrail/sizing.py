@@ -44,8 +44,19 @@ KICK = 20e-6  # A out of Q_N and MQ, 4 mV on 200 ohm
 # draw base charge, so the Q rise may be up to 1.6 times 2.2 R_C C_out, and under 0.6 times means a wrong node.
 RISE_BOUNDS = (0.6, 1.6)  # Q rise over 2.2 R_C C_out
 
+BALANCE = 0.01  # V, largest Q - Q_N at the balanced operating point
+TRACKING_FILE = "ac_tracking.txt"
+
+# The clock pair's own edge adds to the RC rise, so the ratio sits a little over 1 at 10 GHz. A factor of 2 in
+# C_out or a probe on the wrong node still falls outside.
+TRACKING_RISE_BOUNDS = (0.6, 1.4)  # Q rise over 2.2 R_out C_out at the tracking, balanced point
+
 # Both bounds sit at a factor of 2, and a feedthrough of the wrong sign leaves no dip to divide by.
 NOTCH_BOUNDS = (0.5, 2.0)  # divider notch over held-data dip
+
+# At 10 GHz the divider's output never reaches the held level within a plateau, so its notch is taken from a
+# lower level than the held dip. The held run gives the trough only, at the edge where the divider's notch lies.
+NOTCH_TROUGH_BOUNDS = (0.5, 2.0)  # divider notch over divider high level less held trough
 
 WAVE = "wave.txt"
 ADMITTANCE_FILES = {"q": "ac_q.txt", "q_n": "ac_q_n.txt"}
@@ -142,9 +153,12 @@ def instance(name, cell, ports, **nets):
 # DECK
 
 def window(mode, frequency):
+    """End of the transient, on the grid of the largest step, so the deck states it exactly."""
     if mode == "clock":
-        return SETTLE + OUTPUT_PERIODS * 2 / frequency
-    return SETTLE + OUTPUT_PERIODS / FREE_FLOOR
+        stop = SETTLE + OUTPUT_PERIODS * 2 / frequency
+    else:
+        stop = SETTLE + OUTPUT_PERIODS / FREE_FLOOR
+    return math.ceil(round(stop / MAX_STEP, 6)) * MAX_STEP
 
 
 def deck_name(point, corner, mode, frequency, held=False):
@@ -185,6 +199,8 @@ def write_deck(point, corner, mode, run_dir, frequency=10e9, amplitude=AMPLITUDE
         f".include {IREF}",
         *(f".include {Path(point.netlists[cell]).resolve()}" for cell in CELLS),
         f".temp {settings['temp']:g}",
+        "* Gear integration: the trapezoidal rule stops with a time step too small in some clocked runs.",
+        ".option method=gear",
         "",
         "* SUPPLY",
         f"VCC VCC 0 {vdd:g}",
@@ -295,6 +311,25 @@ def check_wave(deck):
     return len(times)
 
 
+def fatal_line(text):
+    """The first line of an ngspice log that voids the run, or None.
+
+    Gmin stepping hits singular steps on its way to the operating point; a singular matrix there is
+    no fault once the stepping completes. Anywhere else it is."""
+    stepping = None
+    for line in text.splitlines():
+        if line.startswith("Note: Starting dynamic gmin stepping"):
+            stepping = []
+        elif line.startswith(("Note: Dynamic gmin stepping completed", "Note: True gmin stepping completed")):
+            stepping = None
+        elif stepping is not None and line.startswith("Warning: singular matrix"):
+            stepping.append(line.strip())
+            continue
+        if FATAL.search(line):
+            return line.strip()
+    return stepping[0] if stepping else None
+
+
 def run(deck):
     if not shutil.which("ngspice"):
         raise SizingError("ngspice not found")
@@ -308,9 +343,9 @@ def run(deck):
     if code:
         raise SizingError(f"{deck.name}: ngspice exited with {code}, see {deck.folder / 'stdout.log'}")
     for log in ("stdout.log", "stderr.log"):
-        for line in (deck.folder / log).read_text(errors="replace").splitlines():
-            if FATAL.search(line):
-                raise SizingError(f"{deck.name}: ngspice reported '{line.strip()}' in {log}")
+        line = fatal_line((deck.folder / log).read_text(errors="replace"))
+        if line is not None:
+            raise SizingError(f"{deck.name}: ngspice reported '{line}' in {log}")
     rows = check_wave(deck) if deck.mode in MODES else None
     return dict(deck=deck, seconds=seconds, rows=rows)
 
@@ -346,7 +381,7 @@ def figures(result):
                      swing=waveform.swing(time_axis, out, deck.start),
                      rise=waveform.rise_time(time_axis, out, deck.start)[1],
                      fall=waveform.fall_time(time_axis, out, deck.start)[1],
-                     current=float(vectors["i(vidiv)"].mean()))
+                     current=waveform.mean(time_axis, vectors["i(vidiv)"], deck.start))
         if deck.mode == "clock":
             found["division"] = waveform.divides(time_axis, out, time_axis, clock, deck.start, 2 * L1_SWING)
             found["notch"] = waveform.notch(time_axis, out, deck.start)[1]
@@ -379,18 +414,25 @@ def load_resistance():
     return float(load_generator("cml_latch_1").PARAMETERS["r_load"].default)
 
 
-def operating_levels(deck):
+def printed_levels(deck, names):
     try:
         text = (deck.folder / "stdout.log").read_text(errors="replace")
     except OSError:
         raise SizingError(f"{deck.name}: no stdout.log") from None
     found = {}
-    for name in ("q", "q_n"):
+    for name in names:
         match = re.search(rf"^v\({name}\) = (\S+)$", text, re.M)
         try:
             found[name] = float(match.group(1))
         except (AttributeError, ValueError):
             raise SizingError(f"{deck.name}: operating point of v({name}) not printed") from None
+        if not math.isfinite(found[name]):
+            raise SizingError(f"{deck.name}: operating point of v({name}) is {match.group(1)}")
+    return found
+
+
+def operating_levels(deck):
+    found = printed_levels(deck, ("q", "q_n"))
     if found["q"] - found["q_n"] < waveform.SWING_FRACTION * L1_SWING:
         raise SizingError(f"{deck.name}: operating point has Q - Q_N = {(found['q'] - found['q_n']) * 1e3:.1f} mV, "
                           f"Q is not held high")
@@ -454,23 +496,123 @@ def within(ratio, bounds, what):
     return ratio
 
 
+def output_rises(deck):
+    try:
+        time_axis, vectors = waveform.read_wrdata(deck.wave, SIGNALS)
+        return {name: waveform.rise_time(time_axis, vectors[f"v({name})"], deck.start)[1] for name in ("q", "q_n")}
+    except waveform.WaveformError as error:
+        raise SizingError(f"{deck.name}: {error}") from None
+
+
 def rise_check(point, corner, run_dir, frequency=10e9, cores=2):
     decks = [write_deck(point, corner, ADMITTANCE, run_dir),
              write_deck(point, corner, "clock", run_dir, frequency=frequency)]
     results = run_all(decks, cores)
     found = output_capacitance(decks[0])
-    deck = decks[1]
-    try:
-        time_axis, vectors = waveform.read_wrdata(deck.wave, SIGNALS)
-        rise = {name: waveform.rise_time(time_axis, vectors[f"v({name})"], deck.start)[1] for name in ("q", "q_n")}
-    except waveform.WaveformError as error:
-        raise SizingError(f"{deck.name}: {error}") from None
+    rise = output_rises(decks[1])
     resistance = load_resistance()
     estimate = 2.2 * resistance * found["q"][0]
     return dict(r_load=resistance, c_q=found["q"][0], c_q_n=found["q_n"][0], r_q=found["q"][1],
                 r_q_n=found["q_n"][1], estimate=estimate, estimate_q_n=2.2 * resistance * found["q_n"][0],
                 rise_q=rise["q"], rise_q_n=rise["q_n"], rise=figures(results[1])["rise"],
                 ratio=rise["q"] / estimate, seconds=max(result["seconds"] for result in results))
+
+
+def find_line(lines, name):
+    found = [number for number, text in enumerate(lines) if text.split()[:1] == [name]]
+    if len(found) != 1:
+        raise SizingError(f"{len(found)} lines for {name} in the admittance deck, one expected")
+    return found[0]
+
+
+def replace_line(lines, name, line):
+    lines[find_line(lines, name)] = line
+
+
+def write_tracking_admittance(point, corner, run_dir, pdk_root=None):
+    # Derived from the held admittance deck, so the divider, bias and loads stay those of write_deck.
+    base = write_deck(point, corner, ADMITTANCE, run_dir, pdk_root=pdk_root)
+    lines = base.path.read_text().splitlines()
+    if "* START" not in lines:
+        raise SizingError(f"{base.path}: no START block")
+    lines = lines[:lines.index("* START")]
+    vdd = corner_settings(corner)["vdd"]
+    common = vdd - L2_DROP
+
+    lines[0] = (f"Divide-by-2 of two extracted cml_latch_1, point {point.name}, corner {corner}, output admittance "
+                f"with the slave tracking balanced data and the master holding")
+
+    # The Q edge comes with the slave tracking and the master holding, and Q passes through balance halfway, where
+    # the load latch's track pair holds the most diffusion charge. Q_N falls while Q rises, so the probe drives
+    # both in opposite phase and every capacitance between them counts twice.
+    replace_line(lines, "VCLK", f"VCLK CLK 0 {common - L2_HALF_SWING:g}")
+    replace_line(lines, "VCLK_N", f"VCLK_N CLK_N 0 {common + L2_HALF_SWING:g}")
+    ports = cell_ports(point)
+    slave = lines[find_line(lines, "XSLAVE")].split()
+    nets = dict(zip(ports["cml_latch_1"], slave[1:-1]), D="DB", D_N="DB_N")
+    replace_line(lines, "XSLAVE", instance("XSLAVE", "cml_latch_1", ports, **nets))
+    lines += [
+        "* DATA AT BALANCE",
+        f"VDB DB 0 {vdd - L1_SWING / 2:g}",
+        f"VDB_N DB_N 0 {vdd - L1_SWING / 2:g}",
+        "",
+        "* START",
+        "* A DC sink sets the holding master's state, as in the held deck.",
+        f".nodeset v(MQ)={vdd - L1_SWING:g} v(MQ_N)={vdd:g}",
+        f"IKICK_M MQ 0 DC {KICK:g}",
+        "",
+        "* PROBES IN OPPOSITE PHASE",
+        "IQ 0 Q DC 0 AC 1",
+        "IQ_N Q_N 0 DC 0 AC 1",
+        "",
+        ".control",
+        "set num_threads = 1",
+        "op",
+        "print v(q) v(q_n) v(mq) v(mq_n)",
+        f"ac {AC_SWEEP}",
+        f"wrdata {TRACKING_FILE} v(q) v(q_n)",
+        ".endc",
+        ".end",
+    ]
+
+    folder = Path(run_dir) / f"{point.name}_{corner}_admittance_tracking"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.cir").write_text("\n".join(lines) + "\n")
+    shutil.copy(base.folder / ".spiceinit", folder / ".spiceinit")
+    return Deck(folder.name, folder, ADMITTANCE, 0.0, 0.0)
+
+
+def balanced_levels(deck):
+    found = printed_levels(deck, ("q", "q_n", "mq", "mq_n"))
+    if abs(found["q"] - found["q_n"]) > BALANCE:
+        raise SizingError(f"{deck.name}: operating point has Q - Q_N = {(found['q'] - found['q_n']) * 1e3:.1f} mV, "
+                          f"Q is not balanced")
+    if abs(found["mq"] - found["mq_n"]) < waveform.SWING_FRACTION * L1_SWING:
+        raise SizingError(f"{deck.name}: operating point has MQ - MQ_N = "
+                          f"{(found['mq'] - found['mq_n']) * 1e3:.1f} mV, the master is not holding")
+    return found
+
+
+def tracking_capacitance(deck):
+    """C and R at Q and at Q_N, each the half circuit of the opposite-phase probe."""
+    balanced_levels(deck)
+    frequency, z_q, z_q_n = read_admittance(deck.folder / TRACKING_FILE, sweep_points())
+    return dict(q=capacitance(frequency, z_q), q_n=capacitance(frequency, -z_q_n))
+
+
+def tracking_rise_check(point, corner, run_dir, frequency=10e9, cores=2):
+    decks = [write_tracking_admittance(point, corner, run_dir),
+             write_deck(point, corner, "clock", run_dir, frequency=frequency)]
+    results = run_all(decks, cores)
+    found = tracking_capacitance(decks[0])
+    rise = output_rises(decks[1])
+
+    # R_out of the same run stands for R_C, so the estimate follows a re-sized load.
+    estimate = {name: 2.2 * resistance * value for name, (value, resistance) in found.items()}
+    return dict(r_load=load_resistance(), c_q=found["q"][0], c_q_n=found["q_n"][0], r_q=found["q"][1],
+                r_q_n=found["q_n"][1], estimate=estimate["q"], estimate_q_n=estimate["q_n"], rise_q=rise["q"],
+                rise_q_n=rise["q_n"], rise=figures(results[1])["rise"], ratio=rise["q"] / estimate["q"],
+                seconds=max(result["seconds"] for result in results))
 
 
 def feedthrough(t, v, start):
@@ -507,19 +649,90 @@ def notch_check(point, corner, run_dir, frequency=10e9, cores=2):
     return dict(notch=notch, **held, ratio=notch / held["dip"], seconds=max(result["seconds"] for result in results))
 
 
+def edge_trough(t, v, clock, start):
+    """Lowest held output between a track-to-hold crossing of the slave's clock and the next crossing.
+
+    The slave's CLK pin is on CLK_N, so it holds while v(clk) - v(clk_n) is above zero."""
+    t, v, clock = np.asarray(t, float), np.asarray(v, float), np.asarray(clock, float)
+    holds = waveform.crossings(t, clock, 0.0, 1)
+    tracks = waveform.crossings(t, clock, 0.0, -1)
+    troughs = []
+    for opening in holds[holds > start]:
+        closing = tracks[tracks > opening]
+        if not closing.size:
+            continue
+        inside = (t > opening) & (t < closing[0])
+        if not inside.any():
+            raise SizingError(f"no sample between the clock crossings at {opening:g} s and {closing[0]:g} s")
+        troughs.append(v[inside].min())
+    if not troughs:
+        raise SizingError(f"no whole track-to-hold window of the slave's clock after {start:g} s")
+    trough = float(min(troughs))
+    if trough <= 0:
+        raise SizingError(f"output reaches {trough * 1e3:.1f} mV after a track-to-hold edge, not held high")
+    return trough
+
+
+def held_trough(deck):
+    try:
+        time_axis, vectors = waveform.read_wrdata(deck.wave, SIGNALS)
+        return edge_trough(time_axis, vectors["v(q)"] - vectors["v(q_n)"], vectors["v(clk)"] - vectors["v(clk_n)"],
+                           deck.start)
+    except (waveform.WaveformError, SizingError) as error:
+        raise SizingError(f"{deck.name}: {error}") from None
+
+
+def divider_high(deck):
+    try:
+        time_axis, vectors = waveform.read_wrdata(deck.wave, SIGNALS)
+        return float(waveform.levels(time_axis, vectors["v(q)"] - vectors["v(q_n)"], deck.start)[0])
+    except waveform.WaveformError as error:
+        raise SizingError(f"{deck.name}: {error}") from None
+
+
+def trough_ratio(notch, high, trough):
+    if high <= trough:
+        raise SizingError(f"held trough {trough * 1e3:.1f} mV is not below the divider's high level "
+                          f"{high * 1e3:.1f} mV")
+    return notch / (high - trough)
+
+
+def notch_trough_check(point, corner, run_dir, frequency=10e9, cores=2):
+    decks = [write_deck(point, corner, "clock", run_dir, frequency=frequency),
+             write_deck(point, corner, "clock", run_dir, frequency=frequency, held=True)]
+    results = run_all(decks, cores)
+    notch = figures(results[0])["notch"]
+    high = divider_high(decks[0])
+    trough = held_trough(decks[1])
+    return dict(notch=notch, high=high, trough=trough, estimate=high - trough,
+                ratio=trough_ratio(notch, high, trough), seconds=max(result["seconds"] for result in results))
+
+
 def print_check(check, found, corner, frequency):
-    if check == "rise":
+    if check in ("rise", "rise-tracking"):
+        held = check == "rise"
+        r_c = "R_C" if held else "R_out"
+        bounds = RISE_BOUNDS if held else TRACKING_RISE_BOUNDS
         rows = [("R_C, r_load default of cml_latch_1", f"{found['r_load']:.0f} ohm"),
+                ("operating point", "slave holding, Q high" if held else "slave tracking, Q and Q_N balanced"),
+                ("probe", "Q alone, then Q_N alone" if held else "Q and Q_N in opposite phase"),
                 (f"C_out at Q, {CAPACITANCE_FREQUENCY / 1e9:g} GHz", f"{found['c_q'] * 1e15:.1f} fF"),
                 (f"C_out at Q_N, {CAPACITANCE_FREQUENCY / 1e9:g} GHz", f"{found['c_q_n'] * 1e15:.1f} fF"),
                 ("R_out at Q and Q_N", f"{found['r_q']:.0f} and {found['r_q_n']:.0f} ohm"),
-                ("2.2 R_C C_out at Q", f"{found['estimate'] * 1e12:.1f} ps"),
-                ("2.2 R_C C_out at Q_N", f"{found['estimate_q_n'] * 1e12:.1f} ps"),
+                (f"2.2 {r_c} C_out at Q", f"{found['estimate'] * 1e12:.1f} ps"),
+                (f"2.2 {r_c} C_out at Q_N", f"{found['estimate_q_n'] * 1e12:.1f} ps"),
                 ("rise of Q", f"{found['rise_q'] * 1e12:.1f} ps"),
                 ("rise of Q_N", f"{found['rise_q_n'] * 1e12:.1f} ps"),
                 ("rise of Q - Q_N", f"{found['rise'] * 1e12:.1f} ps"),
-                ("rise of Q over 2.2 R_C C_out", f"{found['ratio']:.2f} (bounds {RISE_BOUNDS[0]:g} to "
-                                                 f"{RISE_BOUNDS[1]:g})")]
+                (f"rise of Q over 2.2 {r_c} C_out", f"{found['ratio']:.2f} (bounds {bounds[0]:g} to {bounds[1]:g})")]
+    elif check == "notch-trough":
+        rows = [("divider notch of Q - Q_N", f"{found['notch'] * 1e3:.1f} mV"),
+                ("divider high level of Q - Q_N", f"{found['high'] * 1e3:.1f} mV"),
+                ("held trough after the slave's track-to-hold edge", f"{found['trough'] * 1e3:.1f} mV"),
+                ("divider high level less held trough", f"{found['estimate'] * 1e3:.1f} mV"),
+                ("divider notch over high level less held trough", f"{found['ratio']:.2f} (bounds "
+                                                                   f"{NOTCH_TROUGH_BOUNDS[0]:g} to "
+                                                                   f"{NOTCH_TROUGH_BOUNDS[1]:g})")]
     else:
         rows = [("divider notch of Q - Q_N", f"{found['notch'] * 1e3:.1f} mV"),
                 ("held level of Q - Q_N", f"{found['level'] * 1e3:.1f} mV"),
@@ -542,7 +755,8 @@ def main(argv=None):
     parser.add_argument("--run-dir", required=True, type=Path)
     parser.add_argument("--corner", action="append")
     parser.add_argument("--mode", choices=MODES)
-    parser.add_argument("--check", choices=("rise", "notch"), help="second calculation of one figure")
+    parser.add_argument("--check", choices=("rise", "rise-tracking", "notch", "notch-trough"),
+                        help="second calculation of one figure")
     parser.add_argument("--frequency", type=float, action="append", help="clock, Hz")
     parser.add_argument("--amplitude", type=float, default=AMPLITUDE, help="clock, V peak per side")
     parser.add_argument("--cores", type=int, default=1)
@@ -554,7 +768,10 @@ def main(argv=None):
         if len(args.corner or []) > 1 or len(args.frequency or []) > 1:
             parser.error("--check takes one corner and one frequency")
         corner, frequency = (args.corner or ["tt"])[0], (args.frequency or [10e9])[0]
-        check = {"rise": (rise_check, RISE_BOUNDS, "rise"), "notch": (notch_check, NOTCH_BOUNDS, "notch")}
+        check = {"rise": (rise_check, RISE_BOUNDS, "rise"),
+                 "rise-tracking": (tracking_rise_check, TRACKING_RISE_BOUNDS, "rise at the tracking point"),
+                 "notch": (notch_check, NOTCH_BOUNDS, "notch"),
+                 "notch-trough": (notch_trough_check, NOTCH_TROUGH_BOUNDS, "notch against the held trough")}
         calculate, bounds, what = check[args.check]
         try:
             found = calculate(default_point(), corner, args.run_dir, frequency=frequency, cores=args.cores)

@@ -9,29 +9,29 @@ from bottomrail.wiring import VIA_ENCLOSURE, VIA_SIZE, VIA_SPACE
 LARGE_ARRAY = 3               # rows and columns above which V1.b1 asks for a wider space
 
 
-def shared_parameters(lower, lower_pair, upper_pairs, upper_device):
+def shared_parameters(lower, lower_pair, upper_pairs):
     """The tail, load and width parameters of a cell drawn on the stack, in the order of its dialog."""
     return {
         "nx_tail": Parameter(1, 1, 10, integer=True,
                              about=f"emitters of the tail source, which stands between the {lower_pair} devices "
                                    f"({lower}); the {upper_pairs} pairs move apart until both fit"),
-        "i_tail": Parameter(1.15, 0.2, 1.2, "mA",
-                            about=f"largest tail current over the corners, which sizes the wires; above 1.2 mA "
-                                  f"the collector bar of an Nx = 1 {upper_device} device, five square cuts, "
-                                  f"carries too little"),
-        "r_load": Parameter(200.0, 133.0, 1000.0, "ohm",
+        "i_tail": Parameter(0.875, 0.2, 0.9, "mA",
+                            about="largest tail current over the corners, which sizes the wires; above 0.9 mA "
+                                  "the collector bar of an Nx = 1 tail source, five square cuts, carries less "
+                                  "than the tail's share of the EM figure (i_tail with nx_tail)"),
+        "r_load": Parameter(285.7, 133.0, 1000.0, "ohm",
                             about=f"load resistance; at 1.5 um wide 133 ohm gives the shortest rppd body, and a "
                                   f"load too long for the space above the output bus hangs beside the "
                                   f"{upper_pairs} pairs, whose height holds a body of 6.78 um (r_load with w_load)"),
-        "w_load": Parameter(1.5, 1.2, 4.0, "um", grid=0.01,
-                            about="load width; under 1.2 um the rppd body carries less than the tail current "
-                                  "(w_load with i_tail)"),
-        "r_deg": Parameter(235.0, 100.0, 855.0, "ohm",
+        "w_load": Parameter(1.5, 1.32, 4.0, "um", grid=0.01,
+                            about="load width; under 1.32 um the contact bars hold three square cuts, less than "
+                                  "the tail current (w_load with i_tail)"),
+        "r_deg": Parameter(341.0, 100.0, 855.0, "ohm",
                            about="degeneration resistance; at 2 um wide 100 ohm gives the shortest rppd "
                                  "body and 855 ohm the longest that fits beside the lower row (r_deg with w_deg)"),
-        "w_deg": Parameter(2.0, 1.6, 4.0, "um", grid=0.01,
-                           about="degeneration width; under 1.6 um the rppd body carries less than 1.15 mA at "
-                                 "the tail's share of the EM figure (w_deg with i_tail)"),
+        "w_deg": Parameter(2.0, 1.66, 4.0, "um", grid=0.01,
+                           about="degeneration width; under 1.66 um the contact bars hold four square cuts, less "
+                                 "than the tail current at the tail's share of the EM figure (w_deg with i_tail)"),
         "width": Parameter(0.0, 0.0, 480.0, "um", grid=row.SITE_WIDTH,
                            about="0 for the narrowest, which the other parameters set; any other width must be "
                                  "at least that"),

@@ -44,6 +44,9 @@ def read_wrdata(path, names, min_points=MIN_POINTS):
             raise WaveformError(f"{path}:{number}: value is not finite")
         if any(value != row[0] for value in row[0::2]):
             raise WaveformError(f"{path}:{number}: time columns disagree")
+        # ngspice writes some time points twice over; an exact repeat is dropped, any other step back fails.
+        if rows and row == rows[-1][1]:
+            continue
         if rows and row[0] <= rows[-1][1][0]:
             raise WaveformError(f"{path}:{number}: time {row[0]:g} s does not increase")
         rows.append((number, row))
@@ -53,6 +56,16 @@ def read_wrdata(path, names, min_points=MIN_POINTS):
         raise WaveformError(f"{path}:{rows[-1][0]}: {len(rows)} points, at least {min_points} needed")
     data = np.array([row for _, row in rows])
     return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def mean(t, v, start):
+    """Time-weighted mean after start, because the simulator crowds its steps on the edges."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    inside = t >= start
+    t, v = t[inside], v[inside]
+    if t.size < 2 or t[-1] <= t[0]:
+        raise WaveformError(f"{t.size} samples after {start:g} s, a mean needs a span")
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
 
 
 # LEVELS AND CROSSINGS

@@ -100,11 +100,12 @@ block:
    * - Signal wiring
      - 658 um on Metal2 to Metal4, 76 vias (``build/block/route.log``)
    * - Static current from VCC, IREF reference included
-     - 10.51 mA at tt, 9.63 mA at slow, 11.51 mA at fast (``supply_current``)
+     - 9.00 mA at tt, 8.25 mA at slow, 9.84 mA at fast (``supply_current``, with the sized
+       cells of doc/sizing.rst)
 
-The static current agrees with the sum of the cells' design currents at I_U = 1.0 mA: five tails
-(four latches and the multiplexer) draw 5 mA, the two followers 2 mA each, and the bias cell its
-IREF of 1.0 mA and the bleed and helper current of about 0.5 mA, 10.5 mA in all. The spec row
+The static current agrees with the sum of the cells' design currents: five tails (four latches
+and the multiplexer) at I_U = 0.7 mA draw 3.5 mA, the two followers 2 mA each, and the bias cell
+its IREF of 1.0 mA and the bleed and helper current of about 0.5 mA, 9.0 mA in all. The spec row
 ``supply_current`` of ``signoff/demo.toml`` holds the extracted block to 15 % of that sum at tt,
 slow and fast. Its limit covers the spread of I_U over the RES corners and catches a missing or
 doubled cell.
@@ -158,7 +159,8 @@ to every tail's R_DEG foot and holds it to the 5 mV of the row template. The str
 ideal, and both loads of a latch are counted at the full tail current, which overstates the load
 side.
 
-The smallest margins of the routed block (``make block-em`` at the landing that added the block):
+The smallest margins of the routed block (``make block-em`` with the sized cells of
+doc/sizing.rst):
 
 .. list-table::
    :header-rows: 1
@@ -167,21 +169,21 @@ The smallest margins of the routed block (``make block-em`` at the landing that 
      - Figure
      - Limit
    * - VEE rail at y = 38.64 um, x = 67.65 to 69.92 um
-     - 1.676 mA
+     - 1.527 mA
      - 1.92 mA
    * - VCC rail at y = 21.84 um, x = 38.67 to 41.80 um
-     - 1.633 mA
+     - 1.333 mA
      - 1.92 mA
    * - VCC row ends at x = 95.52 um
      - 5.72 um to the last strap
      - 6 um
    * - VEE drop from XBIAS to the first pull-down of XEF1, maximum at 105 C
-     - 3.03 mV
+     - 2.45 mV
      - 5 mV
 
-A second, dense solve of the same network outside the project reproduced every rail maximum and
-drop above. With the straps as TopMetal1 resistors fed from one end, the largest drop rises to
-3.41 mV.
+At the first sizes (1 mA tails) the same margins were 1.676 mA, 1.633 mA and 3.03 mV. A second,
+dense solve of that network outside the project reproduced every rail maximum and drop, and
+with the straps as TopMetal1 resistors fed from one end its largest drop rose to 3.41 mV.
 
 The tests of ``tests/test_block_em.py`` hold the case of design review C1: two ``cml_bias`` cells
 facing each other across a shared VEE rail, with straps 12 um apart, which must fail the rail

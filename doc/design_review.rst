@@ -315,7 +315,9 @@ come from decks that are not part of the project.
      - medium
      - The sizing study keeps every chosen point inside the headroom rule with a stated margin.
      - The headroom bench's tail rows on extracted netlists (doc/headroom.rst), and the sizing
-       study (pending as review:S4).
+       study, which keeps 35 mV on the latch's V_CB and V_CE rows at every point it chooses
+       (+61.1 mV at the sized latch, doc/sizing.rst). Mismatch is left out of that window
+       (finding Z3).
    * - H3
      - 16 of the 36 range ends that the generators and the PCell dialog state did not draw.
      - medium
@@ -350,7 +352,9 @@ come from decks that are not part of the project.
      - medium
      - The window is 0.21 to 0.24 V, and V_REF's tolerance lies inside it.
      - The review study's window check (``benches/review/run.py``, which fails outside the
-       window), and the headroom bench at both ends of V_REF on extracted netlists.
+       window), and the headroom bench at both ends of V_REF on extracted netlists. V_REF is now
+       1.15 V, but the sized tails drop more than V_REF / 5 (finding Z1), so the window is open
+       again as review:P3.
 
 Review of the second step's changes
 -----------------------------------
@@ -547,3 +551,99 @@ rerun from it. Its resistances are those of the SG13G2 process specification, Se
      - The place step groups each pin pair (``place_pins -group_pins``), which puts them side by
        side. A bound on the capacitance difference within each pair is to come.
      - The pin pairs in the routed DEF. The bound within pairs is pending as review:B8.
+
+Review of the sizing step
+-------------------------
+
+The sizing step moved the tails of ``cml_latch_1`` and ``cml_mux2_1`` to 0.7 mA with a 200 mV
+swing, kept the bias cell's reference and the follower at about 1 mA, set V_REF to 1.15 V
++-0.5 %, narrowed the stack's ranges to what passes the EM check, and added the spec rows of the
+divide-by-2 (doc/sizing.rst). One reviewer who had no part in these changes read the issue, the
+plan and a summary of the change, and ran schematic decks of its own, with 100 mismatch seeds
+where stated. Figures marked as measured come from those decks, which are not in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The tail runs below the reference's current density, so its degeneration drop is V_REF / 5
+       plus a V_BE difference that the kit's device puts at about 16.5 mV, not the 8.7 mV of
+       V_T ln(I_REF / I_TAIL). Measured: 0.7255 mA at tt and a drop of 240.1 to 254.3 mV over
+       the 72 conditions, over the 0.24 V top of the window.
+     - high
+     - R_DEG from a simulated V_BE difference, and then V_REF lowered or the window restated for
+       what P3 protects, the V_CB at the crossing that VB sets.
+     - Open as review:P3. ``benches/review/tail_drop.sh`` gives 240.4 to 253.8 mV. The study's
+       tables give the tail current that each point draws.
+   * - Z2
+     - The summary quoted the margins of the first attempt, and the beta helper's V_CE margin
+       (27.1 mV) lies under the 35 mV that the window asks of the latch rows only.
+     - high
+     - Margins from a run of the sized cells, with a stated margin on every row.
+     - doc/sizing.rst gives every row of ``signoff run signoff/headroom.toml`` on the sized
+       cells. The bias cell is not sized by the study and keeps the rule only; its margin fell
+       by 6 mV with V_REF. A margin for every row is pending as review:Z2.
+   * - Z3
+     - The window leaves out mismatch. Measured over 100 seeds: the tail's V_CE margin falls
+       from 44.0 to 8.5 mV and the helper's from 27.1 to 13.7 mV; the tail's V_CB margin falls
+       from 61.2 to 44.5 mV.
+     - high
+     - A mismatch run per point with stated seeds and a floor.
+     - ``signoff/headroom.toml`` runs 30 samples on the sized cells and passes (+22.1 mV
+       V_CE). The study's window is pending as review:Z3.
+   * - Z4
+     - Wires sized for 1.15 I_TAIL are too weak: the tail reaches 0.814 mA nominal and 0.866 mA
+       with mismatch at 0.7 mA, and 0.919 mA at 0.75 mA, past the 0.9 mA collector bar.
+     - medium
+     - Wires for 1.25 I_TAIL, and the axis capped near 0.72 mA.
+     - Done: ``i_tail`` is 0.875 mA, the study's wire factor 1.25 and its axis stops at 0.72
+       mA; every point passes the EM check (doc/sizing.rst).
+   * - Z5
+     - A 300 mV swing breaks the upper pairs' V_CB (-0.317 V).
+     - medium
+     - Three swing values at or under 250 mV.
+     - The study refuses 300 mV on its headroom rows; 150, 200 and 250 mV are swept.
+   * - Z6
+     - The clock-pair axis is limited by the tail's V_CE, not by speed (+13.2 mV at Nx = 2,
+       -3.0 mV at Nx = 3).
+     - medium
+     - Report the tail's margins per point.
+     - The study's tables give the V_CB and V_CE margins of every point.
+   * - Z7
+     - The 25 ps rise limit had no stated origin and is nearly used at slow.
+     - medium
+     - State the limit, and fail when no point is eligible.
+     - doc/sizing.rst states it (a quarter of the output's half period); ``make sizing`` fails
+       when no point is eligible (``tests/test_sizing_study.py``).
+   * - Z8
+     - Drive ``_2`` can be no faster than the Nx = 1 tail allows, so it differs little from
+       ``_1``.
+     - medium
+     - An Nx = 2 tail and split loads on the current axis, or ``_2`` defined by a speed factor.
+     - Open in plan:drives.
+   * - Z9
+     - ``cml_bias`` and ``cml_ef_1`` keep open EM shortfalls at 1 mA (1.075 and 1.095 mA at
+       105 C against 0.9 mA collector bars and 1.08 mA R_DEG bars).
+     - medium
+     - Nx = 2 pull-downs with R_DEG reset, and a layout repair of the reference.
+     - Open as the em: rows of those cells.
+   * - Z10
+     - The bench's clock sits at VCC - 1.0 V, while ``cml_ef_1`` puts L2 at VCC - 0.943 V at tt
+       and VCC - 0.885 V at slow.
+     - low
+     - Clock the bench through ``cml_ef_1``.
+     - Open as review:Z10.
+   * - Z11
+     - The division bound (200 mV peak to peak) is half the differential swing, and the notch
+       was not said to be of Q - Q_N. The tail current's tolerance (+-2.4 % over conditions,
+       3.3 % standard deviation with mismatch) is not stated.
+     - low
+     - At least 80 % of 2ΔV for division, the notch defined, and the tolerance stated.
+     - doc/sizing.rst defines the notch on Q - Q_N and gives each point's tail current. The
+       division bound and the tolerance are open as review:Z11.

@@ -126,15 +126,17 @@ Both rails are Metal1, 2.4 um wide and centred on the cell edge, so each cell ca
 each. Wires are sized at 80 % of the 105 C electromigration figures of the SG13G2 process
 specification (Section 2.15), and the wires of a tail source at 60 %. Currents are taken at the
 corner where they are largest. Because IREF follows 1/R of rppd (see the bias cell below), that
-is res_bcs, where the tail carries up to 1.114 mA (1.119 mA at the top of V_REF), at hbt_bcs,
-105 C and 3.15 V in study 1 of ``make review-study``, so the generators size tail wires for
-1.15 mA.
+is res_bcs. The bias cell's reference and the follower pull-downs carry up to 1.114 mA there
+(study 1 of ``make review-study`` at the old V_REF), so their wires are sized for 1.15 mA. The
+sized tails of the latch and the multiplexer run at 0.7 mA at tt, and their wires are sized for
+0.875 mA, the largest tail current over the headroom bench's conditions with mismatch, with some
+margin (doc/sizing.rst).
 
 The degeneration drop of every tail, I_TAIL x R_DEG, must lie in the window of 0.21 to 0.24 V at
-every corner (design review P3). With IREF over five R_DEG units it is V_REF / 5, 233.8 to
-236.2 mV over V_REF's tolerance of 1.175 V +-0.5 %. Study 1 of ``make review-study`` measures the
-drop over every corner and state, and it reaches 240.9 mV at the top of V_REF, 105 C and 3.15 V,
-so the study fails and the choice of V_REF or R_DEG is open (pending as review:P3).
+every corner (design review P3). The bias cell's reference drops V_REF / 5, 228.9 to 231.2 mV
+over V_REF's tolerance of 1.15 V +-0.5 %. A sized tail runs at a lower current density than the
+reference, so its drop is higher by the difference of their V_BE, 240.4 to 253.8 mV on the
+schematic latch over every corner, which is open as review:P3 (doc/sizing.rst).
 
 .. list-table::
    :header-rows: 1
@@ -261,23 +263,29 @@ its reason.
    * - Parameter
      - Range
      - Reason
-   * - ``i_tail``, ``i_ref``
+   * - ``i_tail``
+     - 0.2 to 0.9 mA
+     - the collector bar of an Nx = 1 tail source holds five square cuts, 0.9 mA at the tail's
+       60 %
+   * - ``i_ref``
      - 0.2 to 1.2 mA
-     - the collector bar of an Nx = 1 upper device (XQD1 in the bias cell) holds five square
-       cuts, 1.2 mA at 80 %
+     - the collector bar of the Nx = 1 diode XQD1 holds five square cuts, 1.2 mA at 80 %
    * - ``r_load``
      - 133 to 1000 ohm
      - 133 ohm is the shortest rppd body (Rppd.e, 0.5 um) at 1.5 um wide
    * - ``w_load``
-     - 1.2 to 4.0 um
-     - a narrower body carries less than the tail current at 80 %
+     - 1.32 to 4.0 um
+     - a narrower body's contact bars hold three square cuts, less than the tail current at
+       80 %
    * - ``r_deg``
      - 100 to 855 ohm (``cml_ef_1``: 850 ohm)
      - the shortest rppd body at 2 um wide, and the longest (6.33 um) that fits beside the lower
        row
    * - ``w_deg``
-     - 1.6 to 4.0 um
-     - a narrower body carries less than 1.15 mA at the tail's 60 %
+     - 1.66 to 4.0 um (``cml_bias`` and ``cml_ef_1``: 1.6 um)
+     - a narrower body's contact bars hold four square cuts, less than the tail current at the
+       tail's 60 %; the bias cell and the follower keep their old lower end, where their 1 mA
+       is an open shortfall of ``signoff/pending``
    * - ``r_bleed``
      - 1850 to 5400 ohm
      - from 5405 to 5785 ohm the bleed current needs two contact cuts, and a bleed wide enough
@@ -297,9 +305,9 @@ with ``w_deg``, ``w_load`` and ``w_deg`` with the tail current, and ``w_bleed`` 
 
 A cell drawn with a parameter off its default is named after the parameters it changes, each
 with its value and a point written as p (``cml_latch_1__nx_lower_10``,
-``cml_latch_1__i_tail_1p2__r_load_1000``), so that two variants can sit in one GDS. At its
+``cml_latch_1__i_tail_0p9__r_load_1000``), so that two variants can sit in one GDS. At its
 defaults a cell keeps the generator's name, which the routed block and ``signoff/cells.toml``
-use. Named drives (``cml_latch_2``) will come with the sizing study.
+use. The sizing study (doc/sizing.rst) names the parameters of the drives.
 
 The lvs of a variant needs a schematic of the same sizes. ``bottomrail/range_check.py`` holds a
 map from each parameter to the schematic devices it sizes (Nx of an npn13G2, w and l of an rppd,
@@ -337,10 +345,10 @@ that the range ends did not show were found this way, and are mended:
 The default cells are unchanged by these repairs (their GDS compared shape by shape, their LEF
 and EM probes line by line).
 
-The range ends below are from ``make range-check`` on the working tree after 8b0362f, which took
-41 s of wall time (32 s of it in signoff, 115 s of CPU) for 71 range ends and 57 distinct cells.
-The abutment, lef and pex checks and the specification benches are not run on the variants, and
-the routed block holds the default cells only.
+The range ends below are from ``make range-check`` on the working tree of the sizing step, which
+took 33 s in signoff for 72 range ends and 58 distinct cells. The abutment, lef and pex checks and
+the specification benches are not run on the variants, and the routed block holds the default
+cells only.
 
 ===========  ================  ====  ====  ====  ====
 Cell         Range end         Drew  drc   lvs   EM
@@ -382,17 +390,18 @@ cml_latch_1  nx_lower = 10     yes   pass  pass  pass
 cml_latch_1  nx_track = 1      yes   pass  pass  pass
 cml_latch_1  nx_track = 10     yes   pass  pass  pass
 cml_latch_1  nx_latch = 1      yes   pass  pass  pass
+cml_latch_1  nx_latch = 10     yes   pass  pass  pass
 cml_latch_1  nx_tail = 1       yes   pass  pass  pass
 cml_latch_1  nx_tail = 10      yes   pass  pass  pass
 cml_latch_1  i_tail = 0.2      yes   pass  pass  pass
-cml_latch_1  i_tail = 1.2      yes   pass  pass  pass
+cml_latch_1  i_tail = 0.9      yes   pass  pass  pass
 cml_latch_1  r_load = 133      yes   pass  pass  pass
 cml_latch_1  r_load = 1000     yes   pass  pass  pass
-cml_latch_1  w_load = 1.2      yes   pass  pass  pass
+cml_latch_1  w_load = 1.32     yes   pass  pass  pass
 cml_latch_1  w_load = 4        yes   pass  pass  pass
 cml_latch_1  r_deg = 100       yes   pass  pass  pass
 cml_latch_1  r_deg = 855       yes   pass  pass  pass
-cml_latch_1  w_deg = 1.6       yes   pass  pass  pass
+cml_latch_1  w_deg = 1.66      yes   pass  pass  pass
 cml_latch_1  w_deg = 4         yes   pass  pass  pass
 cml_latch_1  width = 0         yes   pass  pass  pass
 cml_latch_1  width = 480       yes   pass  pass  pass
@@ -405,14 +414,14 @@ cml_mux2_1   nx_d0 = 10        yes   pass  pass  pass
 cml_mux2_1   nx_tail = 1       yes   pass  pass  pass
 cml_mux2_1   nx_tail = 10      yes   pass  pass  pass
 cml_mux2_1   i_tail = 0.2      yes   pass  pass  pass
-cml_mux2_1   i_tail = 1.2      yes   pass  pass  pass
+cml_mux2_1   i_tail = 0.9      yes   pass  pass  pass
 cml_mux2_1   r_load = 133      yes   pass  pass  pass
 cml_mux2_1   r_load = 1000     yes   pass  pass  pass
-cml_mux2_1   w_load = 1.2      yes   pass  pass  pass
+cml_mux2_1   w_load = 1.32     yes   pass  pass  pass
 cml_mux2_1   w_load = 4        yes   pass  pass  pass
 cml_mux2_1   r_deg = 100       yes   pass  pass  pass
 cml_mux2_1   r_deg = 855       yes   pass  pass  pass
-cml_mux2_1   w_deg = 1.6       yes   pass  pass  pass
+cml_mux2_1   w_deg = 1.66      yes   pass  pass  pass
 cml_mux2_1   w_deg = 4         yes   pass  pass  pass
 cml_mux2_1   width = 0         yes   pass  pass  pass
 cml_mux2_1   width = 480       yes   pass  pass  pass

@@ -5,8 +5,8 @@ import sys
 
 import pytest
 
-from bottomrail import em, range_check
-from bottomrail.cell import ROOT, Probes, draw, load_generator, resolve, value_text, variant_name
+from bottomrail import em, floorplan, range_check
+from bottomrail.cell import ROOT, Parameter, Probes, draw, load_generator, resolve, value_text, variant_name
 from bottomrail.devices import ParameterError
 from bottomrail.library import cell_names
 
@@ -70,12 +70,8 @@ def test_combinations_that_do_not_fit():
         draw(latch, {"width": 0.48})
     with pytest.raises(ParameterError, match="r_load = 1000.0 ohm at w_load = 4.0 um is too long .* load column"):
         draw(latch, {"r_load": 1000.0, "w_load": 4.0})
-    with pytest.raises(ParameterError, match="r_load = 133.0 ohm at w_load = 1.2 um is under the shortest rppd"):
-        draw(latch, {"r_load": 133.0, "w_load": 1.2})
-    with pytest.raises(ParameterError, match="w_deg = 1.6 um carries less than i_tail = 1.2 mA"):
-        draw(latch, {"w_deg": 1.6, "i_tail": 1.2})
-    with pytest.raises(ParameterError, match="w_load = 1.2 um carries less than i_tail = 1.2 mA"):
-        draw(latch, {"w_load": 1.2, "i_tail": 1.2})
+    with pytest.raises(ParameterError, match="r_load = 133.0 ohm at w_load = 1.32 um is under the shortest rppd"):
+        draw(latch, {"r_load": 133.0, "w_load": 1.32})
     with pytest.raises(ParameterError, match="r_deg = 855.0 ohm at w_deg = 4.0 um is too long"):
         draw(latch, {"r_deg": 855.0, "w_deg": 4.0})
     bias = load_generator("cml_bias")
@@ -101,6 +97,44 @@ def test_lower_row_moves_the_upper_pairs_apart(cell, lower):
     assert widths[1, 1] < widths[1, 4] < widths[4, 4]
 
 
+def upper_row_emitters(top):
+    """Nx of the npn13G2 in the upper row, left to right."""
+    devices = []
+    for instance in top.each_inst():
+        child = instance.cell
+        if child.is_pcell_variant() and child.pcell_declaration().name() == "npn13G2":
+            origin = instance.dcplx_trans.disp
+            if abs(origin.y - floorplan.TOP_ROW_Y) < 1e-6:
+                devices.append((origin.x, instance.pcell_parameters_by_name()["Nx"]))
+    return [nx for x, nx in sorted(devices)]
+
+
+@pytest.mark.parametrize("nx_latch", [2, 3])
+def test_latch_pair_above_one_emitter(nx_latch):
+    latch = load_generator("cml_latch_1")
+    layout, top = draw(latch, {"nx_latch": nx_latch})
+    assert top.name == f"cml_latch_1__nx_latch_{nx_latch}"
+    assert upper_row_emitters(top) == [1, 1, nx_latch, nx_latch]
+    assert outline_width(layout, top) > 32.64
+
+    sizes = range_check.device_sizes(latch, resolve(latch, {"nx_latch": nx_latch}))
+    text = range_check.variant_schematic(schematic("cml_latch_1"), "cml_latch_1", top.name, sizes)
+    assert f"XQL1 Q_N Q NL VEE npn13G2 Nx={nx_latch}" in text
+    assert f"XQL2 Q Q_N NL VEE npn13G2 Nx={nx_latch}" in text
+    assert "XQT1 Q_N D NT VEE npn13G2 Nx=1" in text and "XQC1 NT CLK NS VEE npn13G2 Nx=1" in text
+    assert range_check.emitters(text) == 5 + 2 * nx_latch
+
+
+@pytest.mark.parametrize("values", [
+    {"nx_lower": 3, "nx_track": 4, "nx_latch": 2},
+    {"nx_lower": 10, "nx_latch": 3},
+    {"nx_lower": 10, "nx_track": 10, "nx_latch": 10, "nx_tail": 10},
+], ids=lambda values: "-".join(f"{name}_{value}" for name, value in values.items()))
+def test_latch_pair_with_the_other_pairs_larger(values):
+    layout, top = draw(load_generator("cml_latch_1"), values)
+    assert upper_row_emitters(top) == [values.get("nx_track", 1)] * 2 + [values["nx_latch"]] * 2
+
+
 def test_long_load_hangs_beside_the_pairs():
     latch = load_generator("cml_latch_1")
     found = {}
@@ -111,7 +145,7 @@ def test_long_load_hangs_beside_the_pairs():
         found[resistance] = {probe["what"]: probe for probe in probes}
     assert "XRL2 foot up to Q_N" not in found[200.0] and "XRL1 foot up to Q" not in found[200.0]
     assert "XRL2 foot up to Q_N" in found[1000.0] and "XRL1 foot up to Q" in found[1000.0]
-    assert found[1000.0]["XRL1"]["y"] < found[200.0]["XRL1"]["y"] - 2.0
+    assert found[1000.0]["XRL1"]["y"] < found[200.0]["XRL1"]["y"] - 1.5
 
 
 def test_wider_cell_on_the_site_grid():
@@ -208,15 +242,24 @@ def test_range_ends_cover_both_ends_once():
     ends = range_check.range_ends(["cml_latch_1"])
     assert ("cml_latch_1", "nx_lower", 1) in ends and ("cml_latch_1", "nx_lower", 10) in ends
     assert ("cml_latch_1", "width", 0.0) in ends and ("cml_latch_1", "width", 480.0) in ends
-    assert ends.count(("cml_latch_1", "nx_latch", 1)) == 1
-    assert len(ends) == 19
+    assert ("cml_latch_1", "nx_latch", 1) in ends and ("cml_latch_1", "nx_latch", 10) in ends
+    assert len(ends) == 20
+
+
+def test_range_of_one_value_gives_one_end(monkeypatch):
+    generator = FakeGenerator()
+    generator.PARAMETERS = {"nx_a": Parameter(1, 1, 1, integer=True)}
+    monkeypatch.setattr(range_check, "load_generator", lambda cell: generator)
+    assert range_check.range_ends(["cml_case"]) == [("cml_case", "nx_a", 1)]
+    assert range_check.range_ends(["cml_case"], steps=4) == [("cml_case", "nx_a", 1)]
 
 
 def test_values_inside_a_range():
     latch = load_generator("cml_latch_1").PARAMETERS
     assert range_check.inside(latch["nx_lower"], 4) == [2, 3, 4, 5, 6, 7, 8, 9]
-    assert range_check.inside(latch["nx_latch"], 4) == []
-    assert range_check.inside(latch["w_load"], 4) == [1.9, 2.6, 3.3]
+    assert range_check.inside(latch["nx_latch"], 4) == [2, 3, 4, 5, 6, 7, 8, 9]
+    assert range_check.inside(Parameter(1, 1, 1, integer=True), 4) == []
+    assert range_check.inside(latch["w_load"], 4) == [1.99, 2.66, 3.33]
     assert range_check.inside(latch["r_load"], 3) == [422.0, 711.0]
     assert range_check.inside(latch["i_tail"], 1) == []
     bias = load_generator("cml_bias").PARAMETERS
@@ -238,9 +281,9 @@ def test_default_variant_keeps_the_cell_name():
 def test_variant_names_its_parameters():
     latch = load_generator("cml_latch_1")
     assert variant_name(latch, resolve(latch, {"nx_lower": 10})) == "cml_latch_1__nx_lower_10"
-    assert variant_name(latch, resolve(latch, {"i_tail": 1.2, "r_load": 1000})) == \
-        "cml_latch_1__i_tail_1p2__r_load_1000"
-    assert variant_name(latch, resolve(latch, {"r_load": 200})) == "cml_latch_1"
+    assert variant_name(latch, resolve(latch, {"i_tail": 0.9, "r_load": 1000})) == \
+        "cml_latch_1__i_tail_0p9__r_load_1000"
+    assert variant_name(latch, resolve(latch, {"r_load": 285.7})) == "cml_latch_1"
 
 
 def test_value_text():
@@ -483,16 +526,24 @@ def test_table_rows():
 
 
 def test_variant_views_and_em(tmp_path):
-    variant, error = range_check.build_variant("cml_bias", "i_ref", 1.2, str(tmp_path))
-    assert (variant, error) == ("cml_bias__i_ref_1p2", None)
+    variant, error = range_check.build_variant("cml_bias", "i_ref", 0.9, str(tmp_path))
+    assert (variant, error) == ("cml_bias__i_ref_0p9", None)
     paths = range_check.variant_paths(str(tmp_path), variant)
-    assert "MACRO cml_bias__i_ref_1p2" in open(paths["lef"]).read()
-    assert ".subckt cml_bias__i_ref_1p2 IREF VB VCC VEE" in open(paths["spice"]).read()
+    assert "MACRO cml_bias__i_ref_0p9" in open(paths["lef"]).read()
+    assert ".subckt cml_bias__i_ref_0p9 IREF VB VCC VEE" in open(paths["spice"]).read()
+    assert range_check.em_result(str(tmp_path), variant, []) == ("pass", "")
 
-    rows = em.Pending.read(os.path.join(ROOT, "signoff", "pending")).rows
-    assert range_check.em_result(str(tmp_path), variant, rows) == ("pass", "")
+    # A collector probe raised past its bar fails, unless a row of the generator's name lists it.
+    record = json.loads(open(paths["em"]).read())
+    for probe in record["probes"]:
+        if probe["what"] == "XQREF collector Cont":
+            probe["current"] = 1.2
+    with open(paths["em"], "w") as stream:
+        json.dump(record, stream)
     status, text = range_check.em_result(str(tmp_path), variant, [])
     assert status == "fail" and "XQREF collector Cont" in text
+    rows = [("em:cml_bias:XQREF_collector_Cont", "cml_bias", "XQREF_collector_Cont")]
+    assert range_check.em_result(str(tmp_path), variant, rows) == ("pass", "")
 
     with open(paths["em"], "w") as stream:
         stream.write("{")

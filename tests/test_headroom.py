@@ -195,12 +195,14 @@ def test_command_line_prints_figures(tmp_path, capsys):
 
 # HAND CHECK
 # The latch tail at hbt_typ, res_typ, 105 C and 3.15 V, on the extracted cells. By hand its
-# collector sits two V_BE under VCC (the clock follower of cml_ef_1 and the clock pair) and its
-# emitter at the degeneration drop, V_REF / 5 = 235 mV. The follower has two emitters, so its V_BE
-# is kT/q ln 2 under that of one emitter at the same current.
+# collector sits under VCC by the V_BE of the clock follower of cml_ef_1 (two emitters at the
+# reference current, so kT/q ln 2 under one emitter's) and of the clock pair at the tail current.
+# Its emitter sits at VB less its own V_BE, that is V_REF / 5 plus kT/q ln(I_REF / I_TAIL).
 
 VBE_HOT = 0.812               # self-heated V_BE of one emitter at 1 mA and 105 C, hbt_typ (doc/headroom.rst)
 KT_Q_HOT = 8.617e-5 * (105 + 273.15)
+VREF = 1.15
+TAIL = 0.7e-3                 # A, the sized tail current (doc/sizing.rst)
 
 
 def hand_deck(tmp_path):
@@ -208,7 +210,7 @@ def hand_deck(tmp_path):
     lines = ["* latch tail hand check",
              f".lib {kit}/models/cornerHBT.lib hbt_typ",
              f".lib {kit}/models/cornerRES.lib res_typ",
-             ".temp 105", ".param vdd=3.15", ".param vref=1.175"]
+             ".temp 105", ".param vdd=3.15", f".param vref={VREF}"]
     for cell in ("cml_bias", "cml_ef_1", "cml_latch_1"):
         path = os.path.join(ROOT, "build", "extracted", f"{cell}.spice")
         if not os.path.isfile(path):
@@ -230,7 +232,11 @@ def test_latch_tail_against_the_hand_value(tmp_path):
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     figures = headroom.run_post(tmp_path, [("XDUT", "latch")], 8, 20, ("q", "q_n", "11111000"))
     result = json.loads((tmp_path / headroom.RESULT_FILE).read_text())
-    hand = 3.15 - VBE_HOT - (VBE_HOT - KT_Q_HOT * math.log(2)) - 0.235
+    reference = VREF / 5 / 235.0
+    follower = VBE_HOT + KT_Q_HOT * math.log(reference / 1e-3) - KT_Q_HOT * math.log(2)
+    clock = VBE_HOT + KT_Q_HOT * math.log(TAIL / 1e-3)
+    emitter = VREF / 5 + KT_Q_HOT * math.log(reference / TAIL)
+    hand = 3.15 - follower - clock - emitter
     assert result["state_errors"] == []
     assert result["cells"]["latch"]["worst"]["on_vce"]["device"] == "xdut.xqs"
     assert figures["latch_on_vce_margin_mv"] == pytest.approx((headroom.VCE_MAX - hand) * 1e3, abs=20)

@@ -172,9 +172,9 @@ def test_window_top_is_240_mv_and_holds_the_reference_tolerance():
 
 
 def test_reference_tolerance_just_past_the_window_fails():
-    # 1.175 V * 1.022 / 5 = 240.2 mV, 1.175 V * 1.021 / 5 = 239.9 mV
-    assert len(review.reference_failures(tolerance=0.022)) == 1
-    assert review.reference_failures(tolerance=0.021) == []
+    # 1.15 V * 1.044 / 5 = 240.1 mV, 1.15 V * 1.043 / 5 = 239.9 mV
+    assert len(review.reference_failures(tolerance=0.044)) == 1
+    assert review.reference_failures(tolerance=0.043) == []
     assert len(review.reference_failures(vref=1.045, tolerance=0.005)) == 1  # 208.0 mV at the low end
 
 
@@ -425,9 +425,9 @@ def test_study_exits_non_zero_on_a_negative_margin(tmp_path, monkeypatch, capsys
     assert "on V_CB margin -1.0 mV" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("offset, broken", [(0.7655, True), (0.7645, False)])
+@pytest.mark.parametrize("offset, broken", [(0.7705, True), (0.7695, False)])
 def test_ef_design_point_just_outside_the_pull_down_rule_fails(offset, broken):
-    # cml_ef_1 sits at V_S = 1.0 V - 0.235 V = 0.765 V, and curve(offset) holds V_S from offset up.
+    # cml_ef_1 sits at V_S = 1.0 V - 0.23 V = 0.77 V, and curve(offset) holds V_S from offset up.
     # The fixed-reference curve breaks the rule there but is not the drawn design.
     condition = (("temp", "105"),)
     curves = {(1, "joined", "pad", condition): curve(offset), (0, "joined", "pad", condition): curve(0.0)}

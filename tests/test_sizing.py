@@ -315,6 +315,33 @@ def test_held_data_without_clock_fails(tmp_path):
         sizing.write_deck(SCHEMATIC, "tt", "free", tmp_path, held=True)
 
 
+def test_tracking_deck_holds_master_and_probes_in_opposite_phase(tmp_path):
+    deck = sizing.write_tracking_admittance(SCHEMATIC, "tt", tmp_path)
+    text = deck.path.read_text()
+    lines = text.splitlines()
+    assert deck.name == "schematic_tt_admittance_tracking"
+    assert lines[0].endswith("output admittance with the slave tracking balanced data and the master holding")
+    assert float(source(text, "VCLK")) == pytest.approx(1.9)
+    assert float(source(text, "VCLK_N")) == pytest.approx(2.1)
+    _, slave = nets(text, "XSLAVE")
+    assert (slave["D"], slave["D_N"], slave["CLK"], slave["Q"]) == ("DB", "DB_N", "CLK_N", "Q")
+    assert float(source(text, "VDB")) == pytest.approx(2.9) and float(source(text, "VDB_N")) == pytest.approx(2.9)
+    assert nets(text, "XMASTER")[1]["D"] == "Q_N" and nets(text, "XLOAD")[1]["D"] == "Q"
+    assert "IQ 0 Q DC 0 AC 1" in lines and "IQ_N Q_N 0 DC 0 AC 1" in lines
+    assert "IKICK_M MQ 0 DC 2e-05" in lines and not any(line.startswith("IKICK ") for line in lines)
+    assert [line for line in lines if line.startswith("ac ")] == ["ac dec 10 1e8 1e11"]
+    assert "print v(q) v(q_n) v(mq) v(mq_n)" in lines and "set num_threads = 1" in lines
+    assert lines[-1] == ".end" and text.count(".end\n") == 1
+    assert (deck.folder / ".spiceinit").is_file()
+
+
+@pytest.mark.parametrize("lines, count", [(["VCLK CLK 0 2.1"], 0), (["VCLK_N CLK_N 0 1.9", "VCLK CLK 0 2.1",
+                                                                      "VCLK_N CLK_N 0 1.9"], 2)])
+def test_replaced_line_must_be_single(lines, count):
+    with pytest.raises(sizing.SizingError, match=f"^{count} lines for VCLK_N in the admittance deck, one expected"):
+        sizing.replace_line(list(lines), "VCLK_N", "VCLK_N CLK_N 0 2.1")
+
+
 def test_load_resistance_from_generator():
     assert sizing.load_resistance() == sizing.load_generator("cml_latch_1").PARAMETERS["r_load"].default
 
@@ -385,9 +412,75 @@ def test_operating_point_not_printed_fails(tmp_path):
         sizing.operating_levels(op_deck(tmp_path, None))
 
 
+def test_level_not_a_number_fails(tmp_path):
+    (tmp_path / "stdout.log").write_text("v(q) = nan\nv(q_n) = 2.796249e+00\n")
+    with pytest.raises(sizing.SizingError, match="operating point of v\\(q\\) is nan"):
+        sizing.operating_levels(op_deck(tmp_path, None))
+
+
+# TRACKING ADMITTANCE
+
+def tracking_log(tmp_path, q=2.9, q_n=2.9, mq=2.8, mq_n=3.0):
+    (tmp_path / "stdout.log").write_text("".join(f"v({name}) = {value:.6e}\n" for name, value in
+                                                 dict(q=q, q_n=q_n, mq=mq, mq_n=mq_n).items()))
+    return op_deck(tmp_path, None)
+
+
+def test_tracking_operating_point_passes(tmp_path):
+    assert sizing.balanced_levels(op_deck(tmp_path, "op_tracking.txt")) == dict(q=2.899494, q_n=2.899494,
+                                                                                 mq=2.79632, mq_n=2.999225)
+
+
+@pytest.mark.parametrize("offset", [0.0099, -0.0099])
+def test_offset_inside_balance_passes(tmp_path, offset):
+    assert sizing.balanced_levels(tracking_log(tmp_path, q=2.9 + offset))["q"] == pytest.approx(2.9 + offset)
+
+
+@pytest.mark.parametrize("offset, shown", [(0.0101, "10.1"), (-0.0101, "-10.1")])
+def test_offset_past_balance_fails(tmp_path, offset, shown):
+    with pytest.raises(sizing.SizingError, match=f"Q - Q_N = {shown} mV, Q is not balanced"):
+        sizing.balanced_levels(tracking_log(tmp_path, q=2.9 + offset))
+
+
+@pytest.mark.parametrize("mq, mq_n", [(2.9, 2.9), (2.95, 2.851), (2.851, 2.95)])
+def test_master_not_holding_fails(tmp_path, mq, mq_n):
+    with pytest.raises(sizing.SizingError, match="the master is not holding"):
+        sizing.balanced_levels(tracking_log(tmp_path, mq=mq, mq_n=mq_n))
+
+
+def test_master_level_not_printed_fails(tmp_path):
+    (tmp_path / "stdout.log").write_text((CASES / "op_tracking.txt").read_text().replace("v(mq_n)", "v(mqn)"))
+    with pytest.raises(sizing.SizingError, match="operating point of v\\(mq_n\\) not printed"):
+        sizing.balanced_levels(op_deck(tmp_path, None))
+
+
+def opposite_phase(tmp_path, sign):
+    table = np.loadtxt(CASES / "ac_rc.txt")
+    table[:, 4:] *= sign
+    np.savetxt(tmp_path / sizing.TRACKING_FILE, table)
+    return op_deck(tmp_path, "op_tracking.txt")
+
+
+def test_opposite_phase_probe_gives_both_halves(tmp_path):
+    found = sizing.tracking_capacitance(opposite_phase(tmp_path, -1))
+    assert found["q"] == pytest.approx((20e-15, 200.0), rel=1e-6)
+    assert found["q_n"] == pytest.approx((30e-15, 200.0), rel=1e-6)
+
+
+def test_in_phase_probe_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="not a resistor and capacitor"):
+        sizing.tracking_capacitance(opposite_phase(tmp_path, 1))
+
+
+def test_tracking_admittance_missing_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="ac_tracking.txt: not written"):
+        sizing.tracking_capacitance(op_deck(tmp_path, "op_tracking.txt"))
+
+
 # RATIO BOUNDS
 
-@pytest.mark.parametrize("bounds", [sizing.RISE_BOUNDS, sizing.NOTCH_BOUNDS])
+@pytest.mark.parametrize("bounds", [sizing.RISE_BOUNDS, sizing.TRACKING_RISE_BOUNDS, sizing.NOTCH_BOUNDS,
+                                    sizing.NOTCH_TROUGH_BOUNDS])
 def test_ratio_bounds(bounds):
     low, high = bounds
     assert sizing.within(low, bounds, "case") == low
@@ -395,6 +488,20 @@ def test_ratio_bounds(bounds):
     for ratio in (low * (1 - 1e-9), high * (1 + 1e-9), -1.0):
         with pytest.raises(sizing.SizingError, match="case ratio .* outside"):
             sizing.within(ratio, bounds, "case")
+
+
+# CHECK TABLE
+
+@pytest.mark.parametrize("check, resistance, bounds", [("rise", "R_C", sizing.RISE_BOUNDS),
+                                                        ("rise-tracking", "R_out", sizing.TRACKING_RISE_BOUNDS)])
+def test_rise_table_names_its_estimate(capsys, check, resistance, bounds):
+    found = dict(r_load=200.0, c_q=43.4e-15, c_q_n=46.0e-15, r_q=194.0, r_q_n=196.0, estimate=18.6e-12,
+                 estimate_q_n=19.9e-12, rise_q=20.0e-12, rise_q_n=20.5e-12, rise=16.9e-12, ratio=1.08, seconds=9.3)
+    sizing.print_check(check, found, "tt", 10e9)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == f"{check} check, corner tt, clock 10 GHz"
+    assert f"| 2.2 {resistance} C_out at Q | 18.6 ps |" in lines
+    assert f"| rise of Q over 2.2 {resistance} C_out | 1.08 (bounds {bounds[0]:g} to {bounds[1]:g}) |" in lines
 
 
 # HELD OUTPUT
@@ -426,6 +533,92 @@ def test_feedthrough_after_record_fails():
         sizing.feedthrough(time, out, time[-10])
 
 
+# HELD TROUGH AT THE TRACK-TO-HOLD EDGE
+
+def clocked_held_output(on_hold, on_track, clock_sign=1):
+    """Held Q - Q_N at 200 mV with one dip 10 ps after a track-to-hold and one after a hold-to-track crossing."""
+    time = np.linspace(0.0, 1e-9, 2001)
+    clock = clock_sign * 0.2 * np.sin(2 * np.pi * 5e9 * (time - 50e-12))
+    out = np.full(time.size, 0.2)
+    for center, depth in ((520, on_hold), (720, on_track)):
+        out[center - 2:center + 3] -= depth * np.array([0.5, 0.8, 1.0, 0.8, 0.5])
+    return time, out, clock
+
+
+@pytest.mark.parametrize("depths", [(0.03, 0.01), (0.01, 0.03)])
+def test_trough_taken_at_track_to_hold_edge(depths):
+    assert sizing.edge_trough(*clocked_held_output(*depths), 0.0) == pytest.approx(0.2 - depths[0])
+
+
+@pytest.mark.parametrize("depths", [(0.03, 0.01), (0.01, 0.03)])
+def test_swapped_clock_moves_trough_to_other_edge(depths):
+    assert sizing.edge_trough(*clocked_held_output(*depths, clock_sign=-1), 0.0) == pytest.approx(0.2 - depths[1])
+
+
+@pytest.mark.parametrize("notch, inside", [(0.005 * (1 + 1e-6), True), (0.02 * (1 - 1e-6), True),
+                                           (0.005 * (1 - 1e-6), False), (0.02 * (1 + 1e-6), False)])
+def test_held_trough_against_bounds(notch, inside):
+    trough = sizing.edge_trough(*clocked_held_output(0.03, 0.01), 0.0)
+    ratio = sizing.trough_ratio(notch, trough + 0.01, trough)
+    if inside:
+        assert sizing.within(ratio, sizing.NOTCH_TROUGH_BOUNDS, "case") == pytest.approx(ratio)
+    else:
+        with pytest.raises(sizing.SizingError, match="case ratio .* outside 0.5 to 2"):
+            sizing.within(ratio, sizing.NOTCH_TROUGH_BOUNDS, "case")
+
+
+def test_trough_above_divider_high_level_fails():
+    with pytest.raises(sizing.SizingError, match="held trough 180.0 mV is not below the divider's high level"):
+        sizing.trough_ratio(0.01, 0.175, 0.18)
+
+
+def test_held_output_without_clock_edge_fails():
+    time, out, clock = clocked_held_output(0.03, 0.01)
+    with pytest.raises(sizing.SizingError, match="no whole track-to-hold window"):
+        sizing.edge_trough(time, out, np.full(time.size, -0.2), 0.0)
+    with pytest.raises(sizing.SizingError, match="no whole track-to-hold window"):
+        sizing.edge_trough(time, out, clock, 0.9e-9)
+
+
+def test_trough_of_swapped_output_fails():
+    time, out, clock = clocked_held_output(0.03, 0.01)
+    with pytest.raises(sizing.SizingError, match="not held high"):
+        sizing.edge_trough(time, -out, clock, 0.0)
+
+
+def held_wave(tmp_path):
+    time, out, clock = clocked_held_output(0.03, 0.01)
+    vectors = (3.0 + out / 2, 3.0 - out / 2, 2.0 + clock / 2, 2.0 - clock / 2, np.full(time.size, -3e-3))
+    np.savetxt(tmp_path / sizing.WAVE, np.column_stack([column for vector in vectors for column in (time, vector)]))
+    return sizing.Deck("case", tmp_path, "clock", 1e-9, 0.0)
+
+
+def test_held_wave_file_gives_trough(tmp_path):
+    assert sizing.held_trough(held_wave(tmp_path)) == pytest.approx(0.17)
+
+
+def test_garbled_held_wave_fails(tmp_path):
+    deck = held_wave(tmp_path)
+    rows = deck.wave.read_text().splitlines()
+    deck.wave.write_text("\n".join(rows[:99] + [rows[99].rsplit(None, 1)[0]] + rows[100:]) + "\n")
+    with pytest.raises(sizing.SizingError, match="case: .*wave.txt:100: 9 columns, 10 expected"):
+        sizing.held_trough(deck)
+
+
+def test_missing_held_wave_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="case: .*wave.txt: no wrdata file"):
+        sizing.held_trough(sizing.Deck("case", tmp_path, "clock", 1e-9, 0.0))
+
+
+def test_trough_table_names_its_edge(capsys):
+    found = dict(notch=11.4e-3, high=177.5e-3, trough=170.3e-3, estimate=7.2e-3, ratio=1.58, seconds=10.4)
+    sizing.print_check("notch-trough", found, "tt", 10e9)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "notch-trough check, corner tt, clock 10 GHz"
+    assert "| held trough after the slave's track-to-hold edge | 170.3 mV |" in lines
+    assert "| divider notch over high level less held trough | 1.58 (bounds 0.5 to 2) |" in lines
+
+
 # SECOND CALCULATIONS ON THE EXTRACTED DIVIDER
 
 @pytest.fixture(scope="module")
@@ -440,19 +633,79 @@ def test_rise_check_holds_output_node(rise):
     assert rise["estimate"] == pytest.approx(2.2 * rise["r_load"] * rise["c_q"])
 
 
-@pytest.mark.xfail(strict=True, reason="Q rises in 20.0 ps at tt 10 GHz against 9.5 ps for 2.2 R_C C_out "
-                                       "(ratio 2.1), as the 100 mV sine clock takes most of the edge")
+@pytest.mark.xfail(strict=True, reason="Q rises in 22.7 ps at tt 10 GHz against 13.1 ps for 2.2 R_C C_out "
+                                       "(ratio 1.74), as C_out is taken with the slave holding and Q probed alone; "
+                                       "the tracking, balanced point with both outputs driven gives 41.9 fF")
 def test_rise_within_bounds_of_rc(rise):
     sizing.within(rise["ratio"], sizing.RISE_BOUNDS, "rise")
 
 
+@pytest.fixture(scope="module")
+def tracking_rise(tmp_path_factory):
+    return sizing.tracking_rise_check(sizing.default_point(), "tt", tmp_path_factory.mktemp("tracking_rise"))
+
+
+def test_tracking_check_sees_load_and_more_capacitance(tracking_rise, rise):
+    assert tracking_rise["r_q"] == pytest.approx(tracking_rise["r_load"], rel=0.1)
+    assert tracking_rise["r_q_n"] == pytest.approx(tracking_rise["r_load"], rel=0.1)
+    assert tracking_rise["c_q"] > rise["c_q"]
+    assert tracking_rise["estimate"] == pytest.approx(2.2 * tracking_rise["r_q"] * tracking_rise["c_q"])
+    assert tracking_rise["rise_q"] == rise["rise_q"]
+
+
+def test_rise_within_bounds_of_rc_at_tracking_point(tracking_rise):
+    sizing.within(tracking_rise["ratio"], sizing.TRACKING_RISE_BOUNDS, "rise at the tracking point")
+
+
+def test_rise_within_bounds_of_rc_at_tracking_point_5g(tmp_path):
+    found = sizing.tracking_rise_check(sizing.default_point(), "tt", tmp_path, frequency=5e9)
+    sizing.within(found["ratio"], sizing.TRACKING_RISE_BOUNDS, "rise at the tracking point")
+
+
 @pytest.mark.parametrize("frequency", [
-    10e9,
-    pytest.param(5e9, marks=pytest.mark.xfail(strict=True, reason="divider notch 72.2 mV against a held dip of "
-                                                                  "19.6 mV at tt 5 GHz, so the notch at 5 GHz "
-                                                                  "is not feedthrough")),
+    pytest.param(10e9, marks=pytest.mark.xfail(strict=True, reason="divider notch 11.4 mV against a held dip of 31.1 "
+                                                                   "mV at tt 10 GHz (ratio 0.37); the divider's Q - "
+                                                                   "Q_N reaches only 177.5 mV against the held 201.4 "
+                                                                   "mV, while the troughs after the slave's "
+                                                                   "track-to-hold edge agree (166.1 and 170.3 mV)")),
+    5e9,
 ])
 def test_notch_within_bounds_of_held_feedthrough(tmp_path, frequency):
     found = sizing.notch_check(sizing.default_point(), "tt", tmp_path, frequency=frequency)
     assert found["level"] == pytest.approx(sizing.L1_SWING, rel=0.1)
     sizing.within(found["ratio"], sizing.NOTCH_BOUNDS, "notch")
+
+
+@pytest.mark.parametrize("corner", [
+    "tt",
+    pytest.param("slow", marks=pytest.mark.xfail(strict=True, reason="held trough 165.7 mV lies above the divider's "
+                                                                     "high level of 161.3 mV at slow 10 GHz, whose "
+                                                                     "own trough is 154.9 mV; the divider's Q - Q_N "
+                                                                     "settles even less within a plateau than at tt")),
+])
+def test_notch_within_bounds_of_held_trough(tmp_path, corner):
+    found = sizing.notch_trough_check(sizing.default_point(), corner, tmp_path)
+    assert 0 < found["trough"] < found["high"]
+    sizing.within(found["ratio"], sizing.NOTCH_TROUGH_BOUNDS, "notch against the held trough")
+
+
+# NGSPICE LOGS
+
+GMIN = ["Note: Starting dynamic gmin stepping",
+        "Warning: singular matrix:  check nodes q.xslave.xqc2.qnpn13g2#baseBI and xslave.xqc2.s1",
+        "", "Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping"]
+
+
+def test_singular_step_of_completed_gmin_stepping_is_no_fault():
+    assert sizing.fatal_line("\n".join(GMIN + ["Note: True gmin stepping completed", "No. of Data Rows : 4801"])) is None
+
+
+def test_singular_step_of_unfinished_gmin_stepping_is_a_fault():
+    assert sizing.fatal_line("\n".join(GMIN)) == GMIN[1]
+
+
+def test_singular_matrix_outside_gmin_stepping_is_a_fault():
+    line = "Warning: singular matrix:  check nodes q and q_n"
+    assert sizing.fatal_line("\n".join(GMIN + ["Note: True gmin stepping completed", line])) == line
+    assert sizing.fatal_line(line) == line
+    assert sizing.fatal_line("doAnalyses: TRAN:  Timestep too small; time = 1.69e-09") is not None

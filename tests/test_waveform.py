@@ -313,3 +313,30 @@ def test_rc_rise_time_from_ngspice(tmp_path):
     for value in rises + falls:
         assert value == pytest.approx(hand, rel=0.02)
     assert waveform.rise_time(t, vectors["v(in)"], 0.1e-9)[1] < 0.01 * hand
+
+
+# MEAN
+
+def test_mean_is_weighted_by_time():
+    t = np.array([0.0, 1.0, 1.1, 1.2, 3.0])
+    v = np.array([1.0, 1.0, 5.0, 1.0, 1.0])
+    assert waveform.mean(t, v, 0.0) == pytest.approx((1.0 + 0.3 + 0.3 + 1.8) / 3.0)
+    assert waveform.mean(t, v, 1.2) == pytest.approx(1.0)
+
+
+def test_mean_without_a_span_fails():
+    with pytest.raises(waveform.WaveformError):
+        waveform.mean([0.0, 1.0], [1.0, 1.0], 1.0)
+
+
+# REPEATED ROWS
+
+def test_exact_repeated_row_is_dropped_and_a_changed_one_fails(tmp_path):
+    rows = [f"{index * 1e-12:.8e} {index * 1e-3:.8e}" for index in range(20)]
+    path = tmp_path / "wave.txt"
+    path.write_text("\n".join(rows[:10] + [rows[9]] + rows[10:]) + "\n")
+    times, vectors = waveform.read_wrdata(path, ["v(q)"])
+    assert len(times) == 20
+    path.write_text("\n".join(rows[:10] + [f"{9e-12:.8e} {5e-3:.8e}"] + rows[10:]) + "\n")
+    with pytest.raises(waveform.WaveformError, match="does not increase"):
+        waveform.read_wrdata(path, ["v(q)"])

@@ -1,6 +1,6 @@
 Static supply current of bottomrail_demo
 .include $ROOT/benches/iref.spice
-.param vref = 1.175
+.param vref = 1.15
 
 * SUPPLIES AND BIAS
 VCC VCC 0 {vdd}

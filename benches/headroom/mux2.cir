@@ -1,7 +1,10 @@
 Headroom of cml_mux2_1 selected through cml_ef_1
 .include $ROOT/benches/iref.spice
-.param vref = 1.175
+.param vref = 1.15
 .option savecurrents
+* A 10 Gohm shunt on every node (0.3 nA at most): without it the operating point fails at some
+* 105 C conditions, where gmin and source stepping both give up.
+.option rshunt=1e10
 
 * SUPPLIES AND BIAS
 VCC VCC 0 {vdd}

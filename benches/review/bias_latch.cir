@@ -5,7 +5,7 @@ cml_bias driving cml_latch_1 and four tail replicas
 .include cells/cml_bias/cml_bias.spice
 .include cells/cml_latch_1/cml_latch_1.spice
 .param reference = 1
-.param vref = 1.175
+.param vref = 1.15
 .option savecurrents
 * A 10 Gohm shunt on every node (0.3 nA at most) is needed because the operating
 * point of the self-heated diode XQD1, fed by an ideal current, fails at 105 C without it.
@@ -59,13 +59,13 @@ XLATCH D D_N CLK CLK_N Q Q_N VB VCC VEEL cml_latch_1
 * Their collectors copy the latch tail collector.
 ENS NSR VEE XLATCH.NS VEE 1
 XQR1 NSR VB NER1 VEE npn13G2 Nx=1
-XRR1 NER1 VEE VEE rppd w=2e-6 l=1.545e-6
+XRR1 NER1 VEE VEE rppd w=2e-6 l=2.36e-6
 XQR2 NSR VB NER2 VEE npn13G2 Nx=1
-XRR2 NER2 VEE VEE rppd w=2e-6 l=1.545e-6
+XRR2 NER2 VEE VEE rppd w=2e-6 l=2.36e-6
 XQR3 NSR VB NER3 VEE npn13G2 Nx=1
-XRR3 NER3 VEE VEE rppd w=2e-6 l=1.545e-6
+XRR3 NER3 VEE VEE rppd w=2e-6 l=2.36e-6
 XQR4 NSR VB NER4 VEE npn13G2 Nx=1
-XRR4 NER4 VEE VEE rppd w=2e-6 l=1.545e-6
+XRR4 NER4 VEE VEE rppd w=2e-6 l=2.36e-6
 
 .control
 set width = 100000
@@ -75,7 +75,7 @@ foreach tc -40 27 105
     option temp = $tc
     alter VCC dc = $vcc
     destroy all
-    dc VSTATE 0 7 0.25
+    dc VSTATE 0 7 0.05
     echo "POINT temp=$tc vcc=$vcc"
     print line all
     echo "END"

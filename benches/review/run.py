@@ -27,8 +27,8 @@ ON_FLOOR = 1e-6  # a device whose largest current stays at or below this is neve
 
 # DEGENERATION AND REFERENCE
 DEG_WINDOW = (0.21, 0.24)
-DEG_DESIGN = 0.235
-VREF = 1.175
+DEG_DESIGN = 0.23
+VREF = 1.15
 VREF_TOLERANCE = 0.005
 REF_UNITS = 5  # R_REF in units of R_DEG
 VREF_POINTS = tuple(f"{VREF * scale:.6f}" for scale in (1 - VREF_TOLERANCE, 1, 1 + VREF_TOLERANCE))
@@ -36,9 +36,14 @@ VREF_NOMINAL = VREF_POINTS[1]
 EF_DESIGN = 1.0  # V_S + I*R_DEG of cml_ef_1
 REFERENCES = {0: "fixed 1 mA", 1: "V/rppd", 2: "plain 1.2 kohm"}
 
-LATCH_STATES = {0: "track D=1", 4: "hold Q=1 D=1", 8: "hold Q=1 D=0", 20: "track D=0",
-                24: "hold Q=0 D=0", 28: "hold Q=0 D=1", 2: "CLK crossing, falling, D=1",
-                14: "CLK crossing, rising, D=1", 22: "CLK crossing, falling, D=0"}
+# The latch deck sweeps its state from 0 to 7 in steps of 0.05, so that the DC solution follows
+# each state; at 0.25 a latch falls into the wrong state at some corners.
+STATE_STEP = 0.05
+STATE_POINTS = round(7 / STATE_STEP) + 1
+LATCH_STATES = {round(value / STATE_STEP): text for value, text in (
+    (0.0, "track D=1"), (1.0, "hold Q=1 D=1"), (2.0, "hold Q=1 D=0"), (5.0, "track D=0"),
+    (6.0, "hold Q=0 D=0"), (7.0, "hold Q=0 D=1"), (0.5, "CLK crossing, falling, D=1"),
+    (3.5, "CLK crossing, rising, D=1"), (5.5, "CLK crossing, falling, D=0"))}
 Q_HIGH_STATES = ("track D=1", "hold Q=1 D=1", "hold Q=1 D=0")
 FATAL = re.compile(r"\bError\b|aborted|DC solution failed|[Tt]imestep too small|no simulations run")
 VECTOR = re.compile(r"^(\S+) = (?:\(\s*([^()]*?)\s*\)|(\S+))$")
@@ -60,7 +65,7 @@ def spec(deck, hbt, res, samples, length, points, mos=None, **params):
 def latch_run(hbt, res, reference, vref=VREF_NOMINAL):
     samples = {index: {"state": text} for index, text in LATCH_STATES.items()}
     params = dict(reference=reference, vref=vref) if reference == 1 else dict(reference=reference)
-    return spec("bias_latch.cir", hbt, res, samples, 29, 9, **params)
+    return spec("bias_latch.cir", hbt, res, samples, STATE_POINTS, 9, **params)
 
 
 def ef_run(hbt, res, reference):

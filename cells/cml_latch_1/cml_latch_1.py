@@ -21,15 +21,12 @@ PARAMETERS = {
                                 "the tail (nx_tail), and the upper pairs move apart until both fit, so the cell "
                                 "widens with nx_lower and nx_tail together"),
     "nx_track": Parameter(1, 1, 10, integer=True, about="emitters of each track-pair device"),
-    "nx_latch": Parameter(1, 1, 1, integer=True,
-                          about="emitters of each latch-pair device, 1 only because the feedback wires pass "
-                                "1.75 um from the device centre, which clears the emitter and collector of "
-                                "Nx = 1 only"),
-    **shared_parameters("nx_lower", "clock-pair", "upper", "track"),
+    "nx_latch": Parameter(1, 1, 10, integer=True, about="emitters of each latch-pair device"),
+    **shared_parameters("nx_lower", "clock-pair", "upper"),
 }
 
 LINK_WIDTH = 0.3              # base wires
-SIDE_JOG = 1.75               # from a device centre to a wire passing beside its emitter
+SIDE_JOG = 0.775              # from the outer end of a base strip to the feedback wire beside it
 
 
 def draw(context, p):
@@ -43,14 +40,14 @@ def draw(context, p):
     qn_y, q_y = stack.out_n_y, stack.out_y
 
     # Q FEEDBACK ON METAL2
-    x_q_drop = l1["B"].center().x - SIDE_JOG
     base = l1["B"]
+    x_q_drop = base.left - SIDE_JOG
     wiring.rect("Metal1", x_q_drop - 0.2, base.bottom - 0.6, base.right, base.top)
     wiring.via_at("Via1", x_q_drop, base.bottom - 0.35)
     wiring.vwire("Metal2", x_q_drop, base.bottom - 0.5, q_y, LINK_WIDTH)
 
     # Q_N FEEDBACK ON METAL1
-    x_qn_drop = l2["B"].center().x + SIDE_JOG
+    x_qn_drop = l2["B"].right + SIDE_JOG
     wiring.hwire("Metal1", l1["C"].right, x_qn_drop + LINK_WIDTH / 2, qn_y, stack.load_m1)
     wiring.vwire("Metal1", x_qn_drop, l2["B"].bottom, qn_y, LINK_WIDTH)
     wiring.rect("Metal1", l2["B"].left, l2["B"].bottom, x_qn_drop + LINK_WIDTH / 2, l2["B"].top)

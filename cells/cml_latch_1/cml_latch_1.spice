@@ -2,8 +2,8 @@
 .subckt cml_latch_1 D D_N CLK CLK_N Q Q_N VB VCC VEE
 
 * LOADS
-XRL1 VCC Q VEE rppd w=1.5e-6 l=0.89e-6
-XRL2 VCC Q_N VEE rppd w=1.5e-6 l=0.89e-6
+XRL1 VCC Q VEE rppd w=1.5e-6 l=1.385e-6
+XRL2 VCC Q_N VEE rppd w=1.5e-6 l=1.385e-6
 
 * TRACK PAIR
 XQT1 Q_N D NT VEE npn13G2 Nx=1
@@ -19,6 +19,6 @@ XQC2 NL CLK_N NS VEE npn13G2 Nx=1
 
 * TAIL
 XQS NS VB NE VEE npn13G2 Nx=1
-XRDEG NE VEE VEE rppd w=2e-6 l=1.545e-6
+XRDEG NE VEE VEE rppd w=2e-6 l=2.36e-6
 
 .ends cml_latch_1

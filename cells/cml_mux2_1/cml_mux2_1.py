@@ -24,7 +24,7 @@ PARAMETERS = {
                                  "cell widens with nx_select and nx_tail together"),
     "nx_d1": Parameter(1, 1, 10, integer=True, about="emitters of each D1-pair device"),
     "nx_d0": Parameter(1, 1, 10, integer=True, about="emitters of each D0-pair device"),
-    **shared_parameters("nx_select", "select", "data", "data"),
+    **shared_parameters("nx_select", "select", "data"),
 }
 
 

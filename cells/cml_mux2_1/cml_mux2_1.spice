@@ -2,8 +2,8 @@
 .subckt cml_mux2_1 D0 D0_N D1 D1_N S S_N Y Y_N VB VCC VEE
 
 * LOADS
-XRL1 VCC Y VEE rppd w=1.5e-6 l=0.89e-6
-XRL2 VCC Y_N VEE rppd w=1.5e-6 l=0.89e-6
+XRL1 VCC Y VEE rppd w=1.5e-6 l=1.385e-6
+XRL2 VCC Y_N VEE rppd w=1.5e-6 l=1.385e-6
 
 * D1 PAIR
 XQD1A Y_N D1 ND1 VEE npn13G2 Nx=1
@@ -19,6 +19,6 @@ XQS0 ND0 S_N NS VEE npn13G2 Nx=1
 
 * TAIL
 XQS NS VB NE VEE npn13G2 Nx=1
-XRDEG NE VEE VEE rppd w=2e-6 l=1.545e-6
+XRDEG NE VEE VEE rppd w=2e-6 l=2.36e-6
 
 .ends cml_mux2_1

@@ -1,0 +1,306 @@
+import json
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from bottomrail import sizing_study as study
+from bottomrail.cell import load_generator
+
+ROOT = Path(__file__).resolve().parents[1]
+MARGINS = {name: 50.0 for name in study.HEADROOM_ROWS}
+LIMIT = study.HEADROOM_ROWS["latch_on_vcb"]
+
+
+def design(**changes):
+    return study.Design("trial", **dict(study.BASE, **changes))
+
+
+def row(point, corner, efficiency=1.0, self_oscillation=40.0, divides=True, rise=20.0, notch=5.0, swing=350.0,
+        em=True):
+    return dict(point=point, corner=corner, efficiency=efficiency, self=self_oscillation, divides=divides,
+                rise=rise, notch=notch, swing=swing, em=em, nx_tail=1)
+
+
+def both(point, **figures):
+    return [row(point, corner, **figures) for corner in study.CORNERS]
+
+
+# POINTS
+
+def test_every_axis_value_is_one_point():
+    points = study.designs()
+    names = [point.name for point in points]
+    assert len(names) == len(set(names))
+    assert names[0] == "base"
+    assert len(points) == 1 + sum(len(values) - 1 for values in study.AXES.values())
+    assert set(points[0].axes) == set(study.AXES)
+    for point in points[1:]:
+        (axis,) = point.axes
+        changed = [key for key in study.BASE if getattr(point, key) != study.BASE[key]]
+        assert changed == [axis]
+
+
+def test_axis_designs_are_in_value_order():
+    points = study.designs({"i_tail": (0.75, 0.4, 0.7)})
+    assert [point.i_tail for point in study.axis_designs("i_tail", points)] == [0.4, 0.7, 0.75]
+
+
+@pytest.mark.parametrize("axes, message", [
+    ({"r_load": (1, 2)}, "no design value"),
+    ({"i_tail": (0.4, 0.6)}, "base value"),
+    ({"swing": (150.0, 200.0, 150.0)}, "repeated"),
+])
+def test_bad_axes_fail(axes, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.designs(axes)
+
+
+# GENERATOR VALUES
+
+def test_base_point_is_the_generator_default():
+    generator = load_generator(study.CELL)
+    values = study.generator_values(design(), generator)
+    for name in ("r_deg", "r_load", "i_tail", "nx_lower", "nx_track", "nx_latch"):
+        assert values[name] == pytest.approx(generator.PARAMETERS[name].default, rel=1e-3), name
+
+
+def test_tail_current_sets_r_deg_and_swing_sets_r_load():
+    values = study.generator_values(design(i_tail=0.6, swing=150.0))
+    assert values["r_deg"] == pytest.approx(study.tail_resistance(0.6e-3), abs=0.051)
+    assert values["r_deg"] > study.degeneration_drop() / 0.6e-3
+    assert values["r_load"] == pytest.approx(150.0 / 0.6, abs=0.05)
+    assert values["i_tail"] < study.generator_values(design(i_tail=0.7))["i_tail"]
+
+
+def test_point_outside_a_generator_range_fails():
+    with pytest.raises(study.StudyError, match="i_tail"):
+        study.generator_values(design(i_tail=0.1))
+    with pytest.raises(study.StudyError, match="i_tail"):
+        study.generator_values(design(i_tail=0.73))
+    assert study.generator_values(design(i_tail=0.72))["i_tail"] == pytest.approx(0.9)
+    with pytest.raises(study.StudyError, match="r_load"):
+        study.generator_values(design(swing=90.0))
+    with pytest.raises(study.StudyError, match="swing"):
+        study.generator_values(design(swing=0.0))
+
+
+def test_tail_resistance_against_a_hand_value():
+    # 1.15 V / 5 = 230 mV over 235 ohm gives a 0.9787 mA reference; a 0.7 mA tail adds
+    # 25.87 mV x ln(0.9787 / 0.7) = 8.67 mV, so (230 + 8.67) mV / 0.7 mA = 341.0 ohm.
+    assert study.reference_current() == pytest.approx(0.9787e-3, rel=1e-3)
+    assert study.tail_resistance(0.7e-3) == pytest.approx(341.0, abs=0.2)
+    assert study.tail_resistance(study.reference_current()) == pytest.approx(235.0, rel=1e-9)
+
+
+def test_iref_voltage_is_read(tmp_path):
+    assert 1.0 < study.iref_voltage() < 1.3
+    path = tmp_path / "iref.spice"
+    path.write_text(".subckt iref_ref IREF VCC VEE vref=1.2\n.ends\n")
+    assert study.iref_voltage(path) == 1.2
+    path.write_text(".subckt iref_ref IREF VCC VEE\n.ends\n")
+    with pytest.raises(study.StudyError, match="vref"):
+        study.iref_voltage(path)
+    with pytest.raises(study.StudyError, match="missing"):
+        study.iref_voltage(tmp_path / "none.spice")
+
+
+# LADDER
+
+def test_ladder_runs_from_the_study_clock_to_twice_the_self_oscillation_on_the_grid():
+    steps = study.ladder(40.04e9)
+    assert steps[0] == study.STUDY_CLOCK
+    assert steps[1] == pytest.approx(12.0e9)
+    assert steps[-1] == pytest.approx(80.1e9)
+    assert steps == sorted(set(steps))
+    assert all(math.isclose(step / study.LADDER_GRID, round(step / study.LADDER_GRID)) for step in steps)
+    assert study.ladder(20e9)[:2] == [study.STUDY_CLOCK, pytest.approx(12e9)]
+    with pytest.raises(study.StudyError):
+        study.ladder(0.0)
+
+
+def test_highest_division_stops_at_the_first_miss_in_either_order():
+    pairs = [(40e9, True), (44e9, True), (48e9, False), (52e9, True)]
+    assert study.highest_division(pairs) == (44e9, False)
+    assert study.highest_division(list(reversed(pairs))) == (44e9, False)
+
+
+def test_highest_division_of_a_ladder_that_all_divides_is_a_bound():
+    assert study.highest_division([(48e9, True), (40e9, True)]) == (48e9, True)
+
+
+def test_highest_division_when_the_lowest_misses():
+    assert study.highest_division([(40e9, False), (44e9, True)]) == (None, False)
+    with pytest.raises(study.StudyError):
+        study.highest_division([])
+
+
+# HEADROOM
+
+def test_headroom_config_holds_the_latch_bench_on_the_point(tmp_path):
+    point = design()
+    folder = ROOT / "build" / "tmp" / "sizing_study_test"
+    path = study.headroom_config(point, folder)
+    data = tomllib.loads(path.read_text())
+    source = tomllib.loads(study.HEADROOM.read_text())
+    assert data["name"] == "sizing-trial"
+    assert [bench["name"] for bench in data["bench"]] == [study.HEADROOM_BENCH]
+    assert [spec["name"] for spec in data["spec"]] == list(study.HEADROOM_ROWS)
+    assert data["corner"] == source["corner"]
+    assert data["library"]["layout"] == "build/tmp/sizing_study_test/points/trial/gds/{cell}.gds"
+    assert data["library"]["cells"] == source["library"]["cells"]
+    for spec in data["spec"]:
+        assert spec == next(entry for entry in source["spec"] if entry["name"] == spec["name"])
+
+
+def test_headroom_config_without_the_bench_fails(tmp_path):
+    source = tmp_path / "headroom.toml"
+    source.write_text(study.HEADROOM.read_text().replace(study.HEADROOM_BENCH, "other_bench"))
+    with pytest.raises(study.StudyError, match="benches named"):
+        study.headroom_config(design(), ROOT / "build" / "tmp" / "sizing_study_test", source)
+    source.write_text("kind = [")
+    with pytest.raises(study.StudyError, match="not readable"):
+        study.headroom_config(design(), ROOT / "build" / "tmp" / "sizing_study_test", source)
+
+
+def test_headroom_config_outside_the_project_fails():
+    with pytest.raises(study.StudyError, match="outside the project"):
+        study.headroom_config(design(), ROOT.parent / "outside")
+
+
+def report(tmp_path, figures):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"figures": figures}))
+    return path
+
+
+def test_headroom_figures_are_read(tmp_path):
+    figures = {f"spec.{name}": 40.0 + index for index, name in enumerate(study.HEADROOM_ROWS)}
+    found = study.read_headroom(report(tmp_path, figures))
+    assert found == {name: 40.0 + index for index, name in enumerate(study.HEADROOM_ROWS)}
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), True, "12"])
+def test_headroom_figure_missing_or_garbled_fails(tmp_path, value):
+    figures = {f"spec.{name}": 40.0 for name in study.HEADROOM_ROWS}
+    if value is None:
+        del figures["spec.latch_on_vcb"]
+    else:
+        figures["spec.latch_on_vcb"] = value
+    with pytest.raises(study.StudyError, match="latch_on_vcb"):
+        study.read_headroom(report(tmp_path, figures))
+
+
+def test_headroom_report_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="no signoff report"):
+        study.read_headroom(tmp_path / "report.json")
+    (tmp_path / "report.json").write_text("{")
+    with pytest.raises(study.StudyError, match="no signoff report"):
+        study.read_headroom(tmp_path / "report.json")
+
+
+# CHOICE
+
+def test_margin_just_under_the_limit_refuses_a_point():
+    margins = dict(MARGINS, latch_on_vcb=LIMIT - 0.1)
+    assert study.feasible(both("a"), margins) == [f"latch_on_vcb margin {LIMIT - 0.1:.1f} mV under {LIMIT:g} mV"]
+    assert study.feasible(both("a"), dict(MARGINS, latch_on_vcb=LIMIT)) == []
+
+
+def test_bias_rows_keep_the_rule_only():
+    assert study.HEADROOM_ROWS["latch_on_vce"] == study.HEADROOM_MARGIN
+    assert study.feasible(both("a"), dict(MARGINS, bias_on_vce=0.0)) == []
+    assert study.feasible(both("a"), dict(MARGINS, bias_on_vce=-0.1)) == ["bias_on_vce margin -0.1 mV under 0 mV"]
+
+
+def test_rise_and_notch_just_past_their_limits_refuse_a_point():
+    limit = study.RISE_LIMIT * 1e12
+    assert study.feasible(both("a", rise=limit), MARGINS) == []
+    assert study.feasible([row("a", "tt"), row("a", "slow", rise=limit + 0.1)], MARGINS) == [
+        f"rise {limit + 0.1:.1f} ps over {limit:g} ps at slow"]
+    assert study.feasible(both("a", notch=35.0, swing=350.0), MARGINS) == []
+    assert study.feasible([row("a", "tt", notch=35.1, swing=350.0), row("a", "slow")], MARGINS) == [
+        "notch 35.1 mV over a tenth of the 350 mV swing at tt"]
+
+
+def test_point_failing_em_is_refused():
+    assert study.feasible([row("a", "tt", em=False), row("a", "slow", em=False)], MARGINS) == ["fails the EM check"]
+
+
+def test_drive_against_the_generator_defaults():
+    generator = load_generator(study.CELL)
+    values = {key: generator.PARAMETERS[key].default for key in study.DRIVE_KEYS}
+    assert study.default_drive(values, generator) == []
+    values["nx_tail"] = 2
+    assert study.default_drive(values, generator) == [("nx_tail", 2, generator.PARAMETERS["nx_tail"].default)]
+
+
+def test_point_without_self_oscillation_is_refused():
+    assert study.feasible([row("a", "tt"), row("a", "slow", self_oscillation=None)], MARGINS) == [
+        "does not self-oscillate at slow"]
+
+
+def test_point_that_does_not_divide_or_lacks_a_corner_is_refused():
+    rows = [row("a", "tt"), row("a", "slow", divides=False)]
+    assert study.feasible(rows, MARGINS) == ["does not divide at 10 GHz at slow"]
+    assert study.feasible([row("a", "tt")], MARGINS) == ["no figures at slow"]
+    assert "no headroom figure bias_on_vce" in study.feasible(both("a"), {
+        name: 50.0 for name in study.HEADROOM_ROWS if name != "bias_on_vce"})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_takes_the_most_efficient_and_the_fastest_in_either_order(order):
+    table = both("lean", efficiency=8.0, self_oscillation=30.0) + both("quick", efficiency=6.0,
+                                                                        self_oscillation=45.0)
+    table += both("broken", efficiency=20.0, self_oscillation=60.0)
+    headrooms = {"lean": MARGINS, "quick": MARGINS, "broken": dict(MARGINS, latch_on_vce=-3.0)}
+    assert study.choose(table[::order], headrooms) == ("lean", "quick")
+
+
+def test_no_faster_point_leaves_drive_2_open():
+    table = both("lean", efficiency=8.0, self_oscillation=45.0) + both("slow", efficiency=6.0,
+                                                                       self_oscillation=30.0)
+    assert study.choose(table, {"lean": MARGINS, "slow": MARGINS}) == ("lean", None)
+
+
+def test_choice_is_judged_at_the_slow_corner():
+    table = [row("a", "tt", efficiency=9.0), row("a", "slow", efficiency=5.0),
+             row("b", "tt", efficiency=7.0), row("b", "slow", efficiency=6.0)]
+    assert study.choose(table, {"a": MARGINS, "b": MARGINS})[0] == "b"
+
+
+def test_no_feasible_point_or_missing_headroom_fails():
+    with pytest.raises(study.StudyError, match="no point keeps"):
+        study.choose(both("a"), {"a": dict(MARGINS, bias_on_vcb=-1.0)})
+    with pytest.raises(study.StudyError, match="no headroom figures"):
+        study.choose(both("a"), {})
+
+
+# TOML
+
+def test_toml_values_round_trip():
+    entries = {"name": 'a "b"', "at": {"temp": [-40, 105], "vref": [1.169, 1.181]}, "row": True, "min": 0}
+    text = "\n".join(study.table_lines("[x]", entries))
+    assert tomllib.loads(text)["x"] == entries
+    with pytest.raises(study.StudyError):
+        study.toml_value(None)
+
+
+def test_point_whose_headroom_was_not_measured_is_refused():
+    reasons = study.feasible(both("a"), {"error": "no figure spec.latch_on_vce"})
+    assert reasons == ["headroom not measured: no figure spec.latch_on_vce"]
+
+
+def test_point_is_drawn_at_its_sizes_under_the_cell_name():
+    folder = ROOT / "build" / "tmp" / "sizing_study_draw"
+    values, passes = study.draw_point(design(nx_track=2, swing=250.0), folder)
+    assert passes
+    assert values["nx_track"] == 2 and values["r_load"] == pytest.approx(250.0 / 0.7, abs=0.05)
+    point = folder / "points" / "trial"
+    schematic = (point / "spice" / "cml_latch_1.spice").read_text()
+    assert ".subckt cml_latch_1 " in schematic
+    assert [line.split()[-1] for line in schematic.splitlines() if line.startswith("XQT")] == ["Nx=2", "Nx=2"]
+    assert "MACRO cml_latch_1" in (point / "lef" / "cml_latch_1.lef").read_text()
+    for cell in ("cml_bias", "cml_ef_1", "cml_mux2_1"):
+        assert (point / "gds" / f"{cell}.gds").read_bytes() == (ROOT / "build" / "gds" / f"{cell}.gds").read_bytes()

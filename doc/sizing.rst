@@ -22,8 +22,7 @@ side, 300 mV peak to peak between Q and Q_N.
 
 Here 150 mV is too small at the slow corner (2.85 V, 105 C, wcs). The divide-by-2 still divides
 at 10 GHz, with 229 mV peak to peak between Q and Q_N, but with its clock held at the crossing
-it does not self-oscillate, so the latch barely regenerates and the figure of merit has no
-value. The swing stays at 200 mV per side, as the plan started.
+it does not self-oscillate, so the figure of merit has no value and the point is refused. The swing stays at 200 mV per side, as the plan started.
 
 The bench
 ---------
@@ -52,8 +51,8 @@ track pair conducts. All stand on one ``cml_bias`` fed by the IREF reference (``
        ngspice thread per run
 
 Gear integration is used because the trapezoidal rule stopped with a time step too small in some
-clocked runs. At the old default point at tt it moves the rise time by 0.01 ps and the notch by
-0.09 mV.
+clocked runs. A one-off comparison at the first default point, tt, 10 GHz, moved the rise time by
+0.01 ps and the notch by 0.09 mV against the trapezoidal rule; that run is not kept.
 
 Figures
 -------
@@ -66,8 +65,8 @@ All figures are of Q - Q_N after the 1 ns of settling (``bottomrail/waveform.py`
    * - Figure
      - Definition
    * - swing
-     - the settled high level less the settled low level, each the time-weighted median of its
-       plateaus
+     - the settled high level less the settled low level, the time-weighted medians of the
+       samples above and below mid-range
    * - rise time
      - 10 to 90 % of the swing on each rising edge; the slowest edge counts
    * - notch
@@ -89,8 +88,8 @@ All figures are of Q - Q_N after the 1 ns of settling (``bottomrail/waveform.py`
    * - efficiency
      - self-oscillating frequency over power (GHz/mW)
 
-At a swing of 200 mV and under, the highest division lies at about 0.9 times the
-self-oscillating frequency, and at 250 and 300 mV above it.
+At a swing of 200 mV the highest division lies at 0.9 to 1.0 times the self-oscillating
+frequency, at 150 mV at 0.6 times (tt), and at 250 and 300 mV above it.
 
 Axes
 ----
@@ -178,7 +177,7 @@ the eligible point with the highest self-oscillating frequency there, if it is f
 Results
 -------
 
-``make sizing`` wrote the tables below and the plots beside them, at the sizes of this page. Each
+``make sizing`` wrote the tables and the plots below, at the sizes of this page. Each
 row is one point at one corner. The V_CB and V_CE margins are the smallest of the latch bench of
 the headroom configuration over its 72 conditions, so they are the same at both corners. A dash
 is a figure that does not exist (no self-oscillation) or could not be measured (one headroom

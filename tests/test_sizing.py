@@ -99,6 +99,13 @@ def test_free_window_holds_twelve_periods_at_floor():
     assert sizing.window("free", 0.0) == pytest.approx(1e-9 + 12 / sizing.FREE_FLOOR)
 
 
+def test_clock_window_rounds_up_to_the_step():
+    # 1 ns + 24 / 7 GHz is 8857.14 steps
+    assert sizing.window("clock", 7e9) == 8858 * sizing.MAX_STEP
+    # 1 ns + 24 / 12 GHz is 6000 steps, and 6000.000000000001 in floating point
+    assert sizing.window("clock", 12e9) == 6000 * sizing.MAX_STEP
+
+
 # BAD INPUTS
 
 def test_missing_netlist_named(tmp_path):
@@ -168,6 +175,10 @@ def test_wave_ending_early_fails(tmp_path):
 def test_wave_starting_late_fails(tmp_path):
     with pytest.raises(sizing.SizingError, match="spans"):
         sizing.check_wave(wave_deck(tmp_path, 200, start_time=1e-9 + 1.01 * sizing.MAX_STEP))
+
+
+def test_wave_starting_within_a_step_passes(tmp_path):
+    assert sizing.check_wave(wave_deck(tmp_path, 200, start_time=1e-9 + 0.99 * sizing.MAX_STEP)) == 200
 
 
 def test_wave_missing_column_fails(tmp_path):
@@ -702,6 +713,20 @@ def test_singular_step_of_completed_gmin_stepping_is_no_fault():
 
 def test_singular_step_of_unfinished_gmin_stepping_is_a_fault():
     assert sizing.fatal_line("\n".join(GMIN)) == GMIN[1]
+
+
+def test_singular_step_of_completed_dynamic_gmin_stepping_is_no_fault():
+    assert sizing.fatal_line("\n".join(GMIN[:2] + ["Note: Dynamic gmin stepping completed"])) is None
+
+
+@pytest.mark.parametrize("line", ["Error on line 14 : xmaster q_n q clk clk_n mq mq_n vb vcc_div vee cml_latch",
+                                  "Error: unknown subckt: xmaster.x1 a b c cml_pair",
+                                  "run simulation(s) aborted",
+                                  "Note: No \".plot\", \".print\", or \".fourier\" lines; no simulations run",
+                                  "could not find a valid modelname",
+                                  "can't find model npn13g2"])
+def test_every_fatal_phrase_voids_the_run(line):
+    assert sizing.fatal_line("\n".join(["Circuit: divide-by-2", line, "ngspice-42 done"])) == line
 
 
 def test_singular_matrix_outside_gmin_stepping_is_a_fault():

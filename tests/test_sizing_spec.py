@@ -310,9 +310,20 @@ def test_reversed_current_fails(capsys):
     assert "power_mw" not in figures and "draws nothing" in error
 
 
+@pytest.mark.parametrize("current, draws", [(1e-9, True), (0.0, False), (-1e-9, False)])
+def test_current_at_zero_fails(current, draws):
+    t = np.array([0.0, 1.0, 2.0])
+    if draws:
+        assert sizing_spec.mean_current(t, np.full(3, current), 0.0) == pytest.approx(current)
+    else:
+        with pytest.raises(sizing_spec.SpecError, match="draws nothing"):
+            sizing_spec.mean_current(t, np.full(3, current), 0.0)
+
+
 @pytest.mark.parametrize("environ, says", [({}, "SIGNOFF_VDD not set"), ({"SIGNOFF_VDD": "3.0V"}, "not a number"),
                                            ({"SIGNOFF_VDD": "0"}, "not a supply"),
-                                           ({"SIGNOFF_VDD": "nan"}, "not a supply")])
+                                           ({"SIGNOFF_VDD": "nan"}, "not a supply"),
+                                           ({"SIGNOFF_VDD": "inf"}, "not a supply")])
 def test_missing_or_garbled_supply_fails(capsys, environ, says):
     code, figures, error = measure(capsys, "free", "free", environ)
     assert code == 1

@@ -3,8 +3,10 @@ import math
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from bottomrail import sizing, waveform
 from bottomrail import sizing_study as study
 from bottomrail.cell import load_generator
 
@@ -86,6 +88,12 @@ def test_point_outside_a_generator_range_fails():
         study.generator_values(design(swing=0.0))
 
 
+@pytest.mark.parametrize("current", [0.0, -0.1])
+def test_point_without_tail_current_fails(current):
+    with pytest.raises(study.StudyError, match="tail current"):
+        study.generator_values(design(i_tail=current))
+
+
 def test_tail_resistance_against_a_hand_value():
     # 1.15 V / 5 = 230 mV over 235 ohm gives a 0.9787 mA reference; a 0.7 mA tail adds
     # 25.87 mV x ln(0.9787 / 0.7) = 8.67 mV, so (230 + 8.67) mV / 0.7 mA = 341.0 ohm.
@@ -106,6 +114,29 @@ def test_iref_voltage_is_read(tmp_path):
         study.iref_voltage(tmp_path / "none.spice")
 
 
+def test_iref_voltage_in_capitals_is_read(tmp_path):
+    path = tmp_path / "iref.spice"
+    path.write_text(".SUBCKT IREF_REF IREF VCC VEE VREF=1.2\n.ENDS\n")
+    assert study.iref_voltage(path) == 1.2
+
+
+@pytest.mark.parametrize("value", ["1.2V", "1.2 0.1"])
+def test_garbled_iref_voltage_fails(tmp_path, value):
+    path = tmp_path / "iref.spice"
+    path.write_text(f".subckt iref_ref IREF VCC VEE vref={value}\n.ends\n")
+    with pytest.raises(study.StudyError, match="vref"):
+        study.iref_voltage(path)
+
+
+@pytest.mark.xfail(strict=True, reason="vref=1.1.5 matches the number pattern, and float() raises a ValueError "
+                                       "instead of a StudyError")
+def test_iref_voltage_of_two_points_fails(tmp_path):
+    path = tmp_path / "iref.spice"
+    path.write_text(".subckt iref_ref IREF VCC VEE vref=1.1.5\n.ends\n")
+    with pytest.raises(study.StudyError, match="vref"):
+        study.iref_voltage(path)
+
+
 # LADDER
 
 def test_ladder_runs_from_the_study_clock_to_twice_the_self_oscillation_on_the_grid():
@@ -118,6 +149,16 @@ def test_ladder_runs_from_the_study_clock_to_twice_the_self_oscillation_on_the_g
     assert study.ladder(20e9)[:2] == [study.STUDY_CLOCK, pytest.approx(12e9)]
     with pytest.raises(study.StudyError):
         study.ladder(0.0)
+
+
+@pytest.mark.parametrize("frequency", [-1e9, float("nan"),
+                                       pytest.param(float("inf"), marks=pytest.mark.xfail(
+                                           strict=True, reason="an infinite frequency passes the > 0 test and "
+                                                               "round() raises an OverflowError instead of a "
+                                                               "StudyError"))])
+def test_ladder_of_a_garbled_frequency_fails(frequency):
+    with pytest.raises(study.StudyError, match="self-oscillating frequency"):
+        study.ladder(frequency)
 
 
 def test_highest_division_stops_at_the_first_miss_in_either_order():
@@ -150,6 +191,9 @@ def test_headroom_config_holds_the_latch_bench_on_the_point(tmp_path):
     assert data["corner"] == source["corner"]
     assert data["library"]["layout"] == "build/tmp/sizing_study_test/points/trial/gds/{cell}.gds"
     assert data["library"]["cells"] == source["library"]["cells"]
+    assert data["library"]["schematic"] == "build/tmp/sizing_study_test/points/trial/spice/{cell}.spice"
+    assert data["library"]["lef"] == ["build/tmp/sizing_study_test/points/trial/lef/{cell}.lef", "lef/cml_site.lef"]
+    assert (data["kind"], data["kit"]) == (source["kind"], source["kit"])
     for spec in data["spec"]:
         assert spec == next(entry for entry in source["spec"] if entry["name"] == spec["name"])
 
@@ -161,6 +205,21 @@ def test_headroom_config_without_the_bench_fails(tmp_path):
         study.headroom_config(design(), ROOT / "build" / "tmp" / "sizing_study_test", source)
     source.write_text("kind = [")
     with pytest.raises(study.StudyError, match="not readable"):
+        study.headroom_config(design(), ROOT / "build" / "tmp" / "sizing_study_test", source)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text + f'\n[[bench]]\nname = "{study.HEADROOM_BENCH}"\ndeck = "benches/headroom/latch.cir"\n',
+     "2 benches named"),
+    (lambda text: text.replace('name = "bias_on_vcb"\n', 'name = "bias_on_vcb_old"\n'), "no spec row bias_on_vcb"),
+    (lambda text: text.replace("[[corner]]", "[[corner_old]]"), "no corner"),
+])
+def test_headroom_source_with_a_part_twice_or_missing_fails(tmp_path, change, message):
+    source = tmp_path / "headroom.toml"
+    text = study.HEADROOM.read_text()
+    source.write_text(change(text))
+    assert source.read_text() != text
+    with pytest.raises(study.StudyError, match=message):
         study.headroom_config(design(), ROOT / "build" / "tmp" / "sizing_study_test", source)
 
 
@@ -200,6 +259,15 @@ def test_headroom_report_missing_or_garbled_fails(tmp_path):
         study.read_headroom(tmp_path / "report.json")
 
 
+@pytest.mark.xfail(strict=True, reason="a report whose JSON is a list, or whose figures are null, raises an "
+                                       "AttributeError on .get() instead of a StudyError")
+@pytest.mark.parametrize("text", ["[]", '{"figures": null}'])
+def test_headroom_report_of_another_shape_fails(tmp_path, text):
+    (tmp_path / "report.json").write_text(text)
+    with pytest.raises(study.StudyError):
+        study.read_headroom(tmp_path / "report.json")
+
+
 # CHOICE
 
 def test_margin_just_under_the_limit_refuses_a_point():
@@ -228,12 +296,25 @@ def test_point_failing_em_is_refused():
     assert study.feasible([row("a", "tt", em=False), row("a", "slow", em=False)], MARGINS) == ["fails the EM check"]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_point_failing_em_at_one_corner_is_refused(order):
+    rows = [row("a", "tt", em=True), row("a", "slow", em=False)][::order]
+    assert study.feasible(rows, MARGINS) == ["fails the EM check"]
+
+
 def test_drive_against_the_generator_defaults():
     generator = load_generator(study.CELL)
     values = {key: generator.PARAMETERS[key].default for key in study.DRIVE_KEYS}
     assert study.default_drive(values, generator) == []
     values["nx_tail"] = 2
     assert study.default_drive(values, generator) == [("nx_tail", 2, generator.PARAMETERS["nx_tail"].default)]
+
+
+def test_drive_a_tenth_of_an_ohm_off_the_default_is_listed():
+    generator = load_generator(study.CELL)
+    values = {key: generator.PARAMETERS[key].default for key in study.DRIVE_KEYS}
+    values["r_deg"] = round(values["r_deg"] + 0.1, 1)
+    assert study.default_drive(values, generator) == [("r_deg", values["r_deg"], generator.PARAMETERS["r_deg"].default)]
 
 
 def test_point_without_self_oscillation_is_refused():
@@ -244,6 +325,8 @@ def test_point_without_self_oscillation_is_refused():
 def test_point_that_does_not_divide_or_lacks_a_corner_is_refused():
     rows = [row("a", "tt"), row("a", "slow", divides=False)]
     assert study.feasible(rows, MARGINS) == ["does not divide at 10 GHz at slow"]
+    undivided = dict(row("a", "slow", divides=False), swing=None, rise=None, notch=None)
+    assert study.feasible([row("a", "tt"), undivided], MARGINS) == ["does not divide at 10 GHz at slow"]
     assert study.feasible([row("a", "tt")], MARGINS) == ["no figures at slow"]
     assert "no headroom figure bias_on_vce" in study.feasible(both("a"), {
         name: 50.0 for name in study.HEADROOM_ROWS if name != "bias_on_vce"})
@@ -304,3 +387,183 @@ def test_point_is_drawn_at_its_sizes_under_the_cell_name():
     assert "MACRO cml_latch_1" in (point / "lef" / "cml_latch_1.lef").read_text()
     for cell in ("cml_bias", "cml_ef_1", "cml_mux2_1"):
         assert (point / "gds" / f"{cell}.gds").read_bytes() == (ROOT / "build" / "gds" / f"{cell}.gds").read_bytes()
+
+
+# REUSE OF EARLIER RUNS
+
+def netlist_point(tmp_path):
+    netlists = {}
+    for cell in sizing.CELLS:
+        netlists[cell] = tmp_path / "netlists" / f"{cell}.spice"
+        netlists[cell].parent.mkdir(exist_ok=True)
+        netlists[cell].write_text((ROOT / "cells" / cell / f"{cell}.spice").read_text())
+    return sizing.Point("trial", netlists)
+
+
+def finish(deck, stdout="No. of Data Rows : 4801\n", rows=None):
+    """The logs, wave and stamp of a deck that ran to the end of its window."""
+    rows = rows or round((deck.stop - deck.start) / sizing.MAX_STEP) + 1
+    time = np.linspace(deck.start, deck.stop, rows)
+    np.savetxt(deck.wave, np.column_stack([time if column % 2 == 0 else np.full(rows, 2.9) for column in range(10)]))
+    (deck.folder / "stdout.log").write_text(stdout)
+    (deck.folder / "stderr.log").write_text("")
+    (deck.folder / "inputs.sha256").write_text(study.deck_inputs(deck))
+
+
+def test_deck_that_ran_with_the_same_inputs_is_reused(tmp_path):
+    point, reusable = netlist_point(tmp_path), set()
+    deck = study.write(point, "tt", "clock", tmp_path / "decks", reusable)
+    assert not reusable
+    finish(deck)
+    assert study.write(point, "tt", "clock", tmp_path / "decks", reusable) == deck
+    assert reusable == {deck.folder.resolve()}
+
+
+def test_deck_whose_netlist_changed_is_run_again(tmp_path):
+    point, reusable = netlist_point(tmp_path), set()
+    deck = study.write(point, "tt", "clock", tmp_path / "decks", set())
+    finish(deck)
+    point.netlists["cml_ef_1"].write_text(point.netlists["cml_ef_1"].read_text() + "* changed\n")
+    study.write(point, "tt", "clock", tmp_path / "decks", reusable)
+    assert not reusable
+    assert not (deck.folder / "inputs.sha256").exists()
+
+
+def test_deck_whose_run_did_not_finish_is_run_again(tmp_path):
+    point, reusable = netlist_point(tmp_path), set()
+    deck = study.write(point, "tt", "clock", tmp_path / "decks", set())
+    finish(deck)
+    deck.wave.unlink()
+    study.write(point, "tt", "clock", tmp_path / "decks", reusable)
+    assert not reusable
+    assert not (deck.folder / "inputs.sha256").exists()
+
+
+@pytest.mark.parametrize("changed", ["lib", "include"])
+def test_deck_digest_covers_every_included_file(tmp_path, changed):
+    files = {"lib": tmp_path / "models.lib", "include": tmp_path / "cell.spice"}
+    for path in files.values():
+        path.write_text("* first\n")
+    deck = sizing.Deck("case", tmp_path, "clock", 1e-9, 0.0)
+    deck.path.write_text(f"case\n.lib {files['lib']} hbt_typ\n.include {files['include']}\n.end\n")
+    before = study.deck_inputs(deck)
+    files[changed].write_text("* second\n")
+    assert study.deck_inputs(deck) != before
+
+
+def short_deck(tmp_path):
+    deck = sizing.Deck("case", tmp_path, "clock", 1e-9 + 100 * sizing.MAX_STEP, 1e-9)
+    deck.path.write_text("case\n.end\n")
+    return deck
+
+
+def test_finished_run_is_recognised(tmp_path):
+    deck = short_deck(tmp_path)
+    finish(deck)
+    assert study.finished(deck)
+
+
+@pytest.mark.parametrize("log", ["stdout.log", "stderr.log"])
+def test_run_with_a_fatal_line_is_not_finished(tmp_path, log):
+    deck = short_deck(tmp_path)
+    finish(deck)
+    (deck.folder / log).write_text("doAnalyses: TRAN:  Timestep too small; time = 1.69e-09\n")
+    assert not study.finished(deck)
+
+
+def test_run_with_a_missing_log_or_a_short_wave_is_not_finished(tmp_path):
+    deck = short_deck(tmp_path)
+    finish(deck)
+    (deck.folder / "stderr.log").unlink()
+    assert not study.finished(deck)
+    finish(deck, rows=99)
+    assert not study.finished(deck)
+
+
+# FIGURES OF A RUN
+
+START, STOP = 1e-9, 2e-9
+
+
+def wave_run(tmp_path, out, mode="free", current=2e-3, stop=STOP):
+    """A run of Q - Q_N given as a function of time, 401 samples from START to STOP."""
+    time = np.linspace(START, STOP, 401)
+    clock = np.zeros(time.size) if mode == "free" else 0.2 * np.sin(2 * np.pi * 10e9 * time)
+    vectors = (2.9 + out(time) / 2, 2.9 - out(time) / 2, 2.0 + clock / 2, 2.0 - clock / 2, np.full(time.size, current))
+    np.savetxt(tmp_path / sizing.WAVE, np.column_stack([column for vector in vectors for column in (time, vector)]))
+    return dict(deck=sizing.Deck("case", tmp_path, mode, stop, START), seconds=0.0, rows=time.size)
+
+
+def settling(drift):
+    """Q - Q_N that decays from 200 mV over the first half and drifts by drift over the last half."""
+    middle = (START + STOP) / 2
+    return lambda time: np.where(time < middle, 0.2 * np.exp(-(time - START) / 50e-12),
+                                 drift * (time - middle) / (STOP - middle))
+
+
+def test_divider_that_settles_within_the_window_is_still(tmp_path):
+    result = wave_run(tmp_path, settling(0.99 * study.STILL))
+    assert study.excursion(result) == pytest.approx(0.99 * study.STILL, rel=1e-3)
+    assert study.free_figures(result) == dict(self=None, current=pytest.approx(2e-3))
+
+
+def test_divider_that_drifts_past_still_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="case: "):
+        study.free_figures(wave_run(tmp_path, settling(1.01 * study.STILL)))
+
+
+@pytest.mark.parametrize("samples, passes", [(waveform.MIN_POINTS, True), (waveform.MIN_POINTS - 1, False)])
+def test_excursion_needs_samples_in_the_last_half(tmp_path, samples, passes):
+    step = (STOP - START) / 400
+    middle = STOP - (samples - 0.5) * step
+    result = wave_run(tmp_path, settling(0.0), stop=2 * middle - START)
+    if passes:
+        assert study.excursion(result) == pytest.approx(0.0, abs=1e-6)
+    else:
+        with pytest.raises(study.StudyError, match=f"{samples} samples in the last half"):
+            study.excursion(result)
+
+
+def test_clocked_divider_stuck_high_gives_no_edges(tmp_path):
+    result = wave_run(tmp_path, lambda time: np.full(time.size, 0.2), mode="clock")
+    found = study.clock_figures(result)
+    assert not found["division"].divides
+    assert (found["swing"], found["rise"], found["fall"], found["notch"]) == (None, None, None, None)
+    assert found["current"] == pytest.approx(2e-3)
+
+
+def test_clocked_divider_that_divides_without_figures_fails(tmp_path, monkeypatch):
+    def unmeasured(result):
+        raise sizing.SizingError("case: output does not settle")
+
+    monkeypatch.setattr(sizing, "figures", unmeasured)
+    monkeypatch.setattr(study, "division", lambda result: waveform.Division(True, 2.0, ""))
+    with pytest.raises(sizing.SizingError, match="does not settle"):
+        study.clock_figures(wave_run(tmp_path, lambda time: np.full(time.size, 0.2), mode="clock"))
+
+
+# SUMMARY
+
+def found_figures(self_oscillation, ladder):
+    clock = dict(current=4e-3, division=waveform.Division(True, 2.0, ""), swing=0.4, rise=16e-12, fall=17e-12,
+                 notch=0.01)
+    return dict(clock=clock, free=dict(self=self_oscillation), ladder=ladder)
+
+
+def test_summary_against_hand_values():
+    found = found_figures(40e9, [(10e9, True), (44e9, True), (48e9, False)])
+    summary = study.summary(design(), "slow", found, 2.85, dict(nx_tail=1), True)
+    # 4 mA for both latches at 2.85 V is 11.4 mW, and 40 GHz over 11.4 mW is 3.509 GHz/mW
+    assert summary == dict(point="trial", corner="slow", nx_tail=1, em=True, i_tail=pytest.approx(2.0),
+                           swing_design=200.0, divides=True, swing=pytest.approx(400.0), rise=pytest.approx(16.0),
+                           fall=pytest.approx(17.0), notch=pytest.approx(10.0), self=pytest.approx(40.0),
+                           highest=pytest.approx(44.0), highest_bound=False, power=pytest.approx(11.4),
+                           efficiency=pytest.approx(40 / 11.4))
+
+
+def test_summary_without_self_oscillation_has_no_efficiency():
+    found = found_figures(None, [(10e9, True), (44e9, True)])
+    summary = study.summary(design(), "tt", found, 3.0, dict(nx_tail=1), False)
+    assert (summary["self"], summary["efficiency"]) == (None, None)
+    assert (summary["highest"], summary["highest_bound"]) == (pytest.approx(44.0), True)
+    assert summary["power"] == pytest.approx(12.0)

@@ -340,3 +340,11 @@ def test_exact_repeated_row_is_dropped_and_a_changed_one_fails(tmp_path):
     path.write_text("\n".join(rows[:10] + [f"{9e-12:.8e} {5e-3:.8e}"] + rows[10:]) + "\n")
     with pytest.raises(waveform.WaveformError, match="does not increase"):
         waveform.read_wrdata(path, ["v(q)"])
+
+
+def test_repeat_of_an_earlier_row_fails(tmp_path):
+    rows = [f"{index * 1e-12:.8e} {index * 1e-3:.8e}" for index in range(20)]
+    path = tmp_path / "wave.txt"
+    path.write_text("\n".join(rows[:10] + [rows[5]] + rows[10:]) + "\n")
+    with pytest.raises(waveform.WaveformError, match=":11: time 5e-12 s does not increase"):
+        waveform.read_wrdata(path, ["v(q)"])

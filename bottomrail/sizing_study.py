@@ -94,9 +94,10 @@ def iref_voltage(path=sizing.IREF):
     except OSError:
         raise StudyError(f"{path}: IREF reference missing") from None
     match = re.search(r"^\.subckt\s+iref_ref\b.*\bvref=([0-9.eE+-]+)\s*$", text, re.M | re.I)
-    if not match:
-        raise StudyError(f"{path}: no .subckt iref_ref with vref=")
-    return float(match.group(1))
+    try:
+        return float(match.group(1))
+    except (AttributeError, ValueError):
+        raise StudyError(f"{path}: no .subckt iref_ref with a vref= number") from None
 
 
 def degeneration_drop():
@@ -302,7 +303,9 @@ def read_headroom(report):
         data = json.loads(Path(report).read_text())
     except (OSError, ValueError) as error:
         raise StudyError(f"{report}: no signoff report ({error})") from None
-    figures = data.get("figures", {})
+    figures = data.get("figures") if isinstance(data, dict) else None
+    if not isinstance(figures, dict):
+        raise StudyError(f"{report}: no figures in the signoff report")
     found = {}
     for name in HEADROOM_ROWS:
         value = figures.get(f"spec.{name}")
@@ -363,7 +366,7 @@ def sim_point(design, netlist):
 def ladder(self_oscillation):
     """The study clock, then clocks from 0.3 to 2 times the self-oscillating frequency above it, on a
     0.1 GHz grid."""
-    if not self_oscillation > 0:
+    if not (math.isfinite(self_oscillation) and self_oscillation > 0):
         raise StudyError(f"self-oscillating frequency {self_oscillation} Hz")
     steps = {round(self_oscillation * factor / LADDER_GRID) * LADDER_GRID for factor in LADDER}
     return [STUDY_CLOCK] + sorted(step for step in steps if step > STUDY_CLOCK * (1 + 1e-9))

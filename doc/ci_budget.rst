@@ -28,10 +28,10 @@ written)::
    * - Tool check and installs (venv with pytest), layouts, LEF, EM probes, extraction
      - 5
      - the rest of ``make test``, about 20 s
-   * - pytest (1390 pass and 8 are listed misses, with the sizing bench's real ngspice runs; 89 s
-       before the sizing study added its checks, 44 s before the sizing bench)
+   * - pytest (1434 pass and 12 are listed misses, with the sizing bench's real ngspice runs; 151 s
+       before the planted-bug cases of the sizing study, 89 s before its checks)
      - 3
-     - 151 s
+     - 174 s
    * - EM check of the four cells, level and EM checks of the block
      - (in the above)
      - 2 s
@@ -40,10 +40,11 @@ written)::
      - 95 s wall, 180 s of CPU (3.0 core-minutes), most of it in the detailed router's pin
        access
    * - ``signoff run`` of the cells (drc, lvs, pex, lef, original, abutment, routed block,
-       the divide-by-2 spec rows at tt and slow, rebuilt, two faults)
+       the tail-current bench of ``cml_bias`` in place of its logic, the divide-by-2 and
+       tail-current spec rows at tt and slow, rebuilt, three faults)
      - 40
-     - 95 s wall at the sizing step, of which the spec rows run 86 s beside the other checks;
-       60 s wall and 100 s of CPU before them
+     - 120 s wall with the tail-current bench and its fault; 95 s at the sizing step, of which
+       the spec rows run 86 s beside the other checks; 60 s wall and 100 s of CPU before them
    * - Headroom bench, ``signoff run signoff/headroom.toml`` (drc, lvs, pex and lef again,
        216 DC sweeps over the corners, 120 mismatch samples, the planted select swap)
      - 5
@@ -54,7 +55,8 @@ written)::
      - 27 s wall
    * - Whole ``.ci/run``
      -
-     - 711 s for ``make test`` and 1191 s of CPU at the sizing step (877e29c); 570 s with the
+     - 779 s for ``make test`` (12:59 for the whole run) with the tail-current bench (eb7b5fc);
+       711 s and 1191 s of CPU at the sizing step (877e29c); 570 s with the
        first part of the sizing study, 558 s wall and 952 s of CPU at the review repairs, 470 s
        and 835 s at the routed block
 

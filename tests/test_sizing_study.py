@@ -128,8 +128,6 @@ def test_garbled_iref_voltage_fails(tmp_path, value):
         study.iref_voltage(path)
 
 
-@pytest.mark.xfail(strict=True, reason="vref=1.1.5 matches the number pattern, and float() raises a ValueError "
-                                       "instead of a StudyError")
 def test_iref_voltage_of_two_points_fails(tmp_path):
     path = tmp_path / "iref.spice"
     path.write_text(".subckt iref_ref IREF VCC VEE vref=1.1.5\n.ends\n")
@@ -151,11 +149,7 @@ def test_ladder_runs_from_the_study_clock_to_twice_the_self_oscillation_on_the_g
         study.ladder(0.0)
 
 
-@pytest.mark.parametrize("frequency", [-1e9, float("nan"),
-                                       pytest.param(float("inf"), marks=pytest.mark.xfail(
-                                           strict=True, reason="an infinite frequency passes the > 0 test and "
-                                                               "round() raises an OverflowError instead of a "
-                                                               "StudyError"))])
+@pytest.mark.parametrize("frequency", [-1e9, float("nan"), float("inf")])
 def test_ladder_of_a_garbled_frequency_fails(frequency):
     with pytest.raises(study.StudyError, match="self-oscillating frequency"):
         study.ladder(frequency)
@@ -259,8 +253,6 @@ def test_headroom_report_missing_or_garbled_fails(tmp_path):
         study.read_headroom(tmp_path / "report.json")
 
 
-@pytest.mark.xfail(strict=True, reason="a report whose JSON is a list, or whose figures are null, raises an "
-                                       "AttributeError on .get() instead of a StudyError")
 @pytest.mark.parametrize("text", ["[]", '{"figures": null}'])
 def test_headroom_report_of_another_shape_fails(tmp_path, text):
     (tmp_path / "report.json").write_text(text)

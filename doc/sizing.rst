@@ -342,26 +342,26 @@ reach.
    * - ``divider_swing``
      - at least 300 mV
      - 150 mV per side, the paper's swing
-     - 365.6 mV
+     - 365.7 mV
      - 338.2 mV
    * - ``divider_rise``
      - at most 25 ps
      - the window's rise limit
-     - 20.7 ps
-     - 23.6 ps
+     - 20.8 ps
+     - 23.7 ps
    * - ``divider_notch``
      - at most 30 mV
      - a tenth of the swing limit
-     - 11.0 mV
+     - 10.9 mV
      - 5.5 mV
    * - ``divider_self_oscillation``
      - at least 24 GHz
      - the highest division runs at about 0.9 times the self-oscillating frequency, so it
        stays over 20 GHz, twice the study clock
-     - 32.6 GHz
-     - 25.6 GHz
+     - 32.3 GHz
+     - 25.5 GHz
 
-The figures are those of ``signoff run signoff/cells.toml --only spec`` on the sized cells, and
+The figures are those of the final ``signoff run signoff/cells.toml`` on the sized cells, and
 they equal the study's base point to the digits shown.
 
 Checks of the figures

@@ -16,10 +16,15 @@ LAYER_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 BLOCK_LEFS := lef/cml_site.lef $(CELLS:%=lef/%.lef)
 
 GDS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CORNERS := tt slow
+LIB := $(CORNERS:%=build/lib/bottomrail_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHAR_CORES ?= $(shell nproc)
 PROBES := $(CELLS:%=build/gds/%.em.json)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/cml_site.lef
 
-.PHONY: all library views block block-levels block-em range-check sizing test pytest em signoff extract pitch-sweep review-study headroom-table clean
+.PHONY: all library lib views datasheets datasheet-check block block-levels block-em range-check sizing test pytest em signoff extract pitch-sweep review-study headroom-table clean
 
 all: library
 
@@ -41,11 +46,37 @@ build/lef/cml_site.lef: bottomrail/row.py bottomrail/lef.py
 	$(PYTHON) -m bottomrail.lef --site $@
 
 # Committed views are refreshed from the build on purpose only.
-views: library
+views: library lib
 	cp build/lef/*.lef lef/
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
 
-extract: library
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(wildcard cells/*/*.spice) signoff/cells.toml
 	signoff extract signoff/cells.toml
+
+# CHARACTERISATION (doc/characterisation.rst)
+
+lib: $(LIB) $(VERILOG)
+
+build/lib/bottomrail_%.lib: $(EXTRACTED) bottomrail/characterise.py bottomrail/waveform.py signoff/cells.toml \
+  benches/iref.spice $(CELLS:%=lef/%.lef) $(VENV)/bin/pytest
+	@mkdir -p build/char
+	$(VENV)/bin/python -m bottomrail.characterise --corner $* --run-dir build/char --lib-dir build/lib \
+	  --cores $(CHAR_CORES)
+
+# Characterised tables of the datasheets, and the second calculations of swing and maximum rate
+datasheets: lib
+	$(PYTHON) -m bottomrail.datasheet --lib-dir build/lib --char-dir build/char --write
+
+datasheet-check: lib
+	$(PYTHON) -m bottomrail.datasheet --lib-dir build/lib --char-dir build/char --check
+	$(PYTHON) -m bottomrail.datasheet --lib-dir build/lib --char-dir build/char --check-figures
+
+# The models take their delays from the typical corner's tables.
+$(VERILOG) &: build/lib/bottomrail_tt.lib bottomrail/verilog.py bottomrail/liberty.py $(wildcard cells/*/*.spice)
+	$(PYTHON) -m bottomrail.verilog build/lib/bottomrail_tt.lib --out build/verilog
 
 # ROUTED BLOCK (doc/block.rst)
 
@@ -91,19 +122,19 @@ $(VENV)/bin/pytest:
 	$(VENV)/bin/python -m pip install --quiet pytest numpy matplotlib
 
 # The tests draw cells in their own process, so they get a temporary folder of their own too.
-pytest: $(VENV)/bin/pytest library extract
+pytest: $(VENV)/bin/pytest library extract lib
 	@mkdir -p build/tmp/pytest
 	TMPDIR=build/tmp/pytest $(VENV)/bin/python -m pytest -q tests
 
 em: library
 	$(PYTHON) -m bottomrail.em --pending signoff/pending --block $(BLOCK) $(foreach cell,$(CELLS),--gds build/gds/$(cell).gds --probes build/gds/$(cell).em.json)
 
-signoff: library block
+signoff: library block lib
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: pytest em block-levels block-em signoff
+test: pytest datasheet-check em block-levels block-em signoff
 
 # STUDIES
 

@@ -1,0 +1,9 @@
+VERSION 5.8 ;
+
+MACRO no_size
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SITE cml_site ;
+END no_size
+
+END LIBRARY

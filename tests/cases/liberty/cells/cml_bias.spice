@@ -1,0 +1,3 @@
+* cml_bias
+.subckt cml_bias IREF VB VCC VEE
+.ends

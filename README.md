@@ -16,9 +16,9 @@ Further cells, drives and views are listed in `signoff/pending` until they are b
 Both commands start from a fresh clone and do their own set-up.
 
     make            # build the library: GDS and LEF of every cell into build/
-    make test       # pytest, the EM and level checks, the routed block and `signoff run` on every configuration in signoff/
+    make test       # characterisation, pytest, the datasheet, EM and level checks, the routed block and `signoff run` on every configuration in signoff/
 
-`make views` copies freshly built LEF into `lef/`, which is committed and compared with a rebuild by sign-off. `make pitch-sweep` reruns the device placement study of doc/row.rst (about 2 minutes on two cores). `make range-check` draws every stated range end of every generator and runs drc, lvs and the EM check on them (under a minute, doc/row.rst). `make sizing` runs the sizing study of doc/sizing.rst: it draws and extracts `cml_latch_1` at every point of the study, runs the divide-by-2 and the headroom bench on each at tt and slow, and writes the tables and plots of `doc/sizing/` (15 minutes on 8 cores with `SIZING_CORES=8` for a first run, under a minute when nothing changed); `python3 -m bottomrail.sizing --run-dir build/sizing --check rise-tracking` (or `--check notch-trough`, and the older `rise` and `notch`) compares the rise time with 2.2 R C at the output and the notch with a latch holding static data. `make review-study` reruns the schematic studies of the design review cases; it exits 1 when a drop lies outside the degeneration window. `make em` measures every cell's wires, cuts and resistors from its GDS against the electromigration limits (doc/row.rst). `python3 -m bottomrail.levels BLOCK.v` checks that every input of a block netlist is driven at its own level and every input pair by one output pair. `make headroom-table` prints the table of doc/headroom.rst from the last run of `signoff/headroom.toml`. `make block` places and routes the block of `block/bottomrail_demo.v` with OpenROAD and merges the cells' GDS into it with KLayout, in `build/block/` (doc/block.rst); `make block-em` checks its power grid against the EM limits and `make block-levels` its signal levels.
+`make lib` characterises every cell on its extracted netlist at the corners tt and slow and writes the Liberty of `build/lib/` and the Verilog models of `build/verilog/` (doc/characterisation.rst, about 7 minutes on two cores); `make datasheets` writes the characterised table of each datasheet from them. `make views` copies freshly built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which are committed and compared with a rebuild by sign-off. `make pitch-sweep` reruns the device placement study of doc/row.rst (about 2 minutes on two cores). `make range-check` draws every stated range end of every generator and runs drc, lvs and the EM check on them (under a minute, doc/row.rst). `make sizing` runs the sizing study of doc/sizing.rst: it draws and extracts `cml_latch_1` at every point of the study, runs the divide-by-2 and the headroom bench on each at tt and slow, and writes the tables and plots of `doc/sizing/` (15 minutes on 8 cores with `SIZING_CORES=8` for a first run, under a minute when nothing changed); `python3 -m bottomrail.sizing --run-dir build/sizing --check rise-tracking` (or `--check notch-trough`, and the older `rise` and `notch`) compares the rise time with 2.2 R C at the output and the notch with a latch holding static data. `make review-study` reruns the schematic studies of the design review cases; it exits 1 when a drop lies outside the degeneration window. `make em` measures every cell's wires, cuts and resistors from its GDS against the electromigration limits (doc/row.rst). `python3 -m bottomrail.levels BLOCK.v` checks that every input of a block netlist is driven at its own level and every input pair by one output pair. `make headroom-table` prints the table of doc/headroom.rst from the last run of `signoff/headroom.toml`. `make block` places and routes the block of `block/bottomrail_demo.v` with OpenROAD and merges the cells' GDS into it with KLayout, in `build/block/` (doc/block.rst); `make block-em` checks its power grid against the EM limits and `make block-levels` its signal levels.
 
 ## Tools
 
@@ -34,12 +34,13 @@ The cells are also a PCell library named `bottomrail`, with every generator para
 
 | Path | Holds |
 |---|---|
-| `bottomrail/` | layers and rules, PCell wrappers, row template, wiring, tail source, the two-level stack of the latch and multiplexer, LEF writer, PCell library, pitch sweep, headroom post-processor, level check, EM checks of the cells and the block, block schematic writer |
-| `cells/<cell>/` | schematic (`<cell>.spice`, written by hand) and layout generator |
+| `bottomrail/` | layers and rules, PCell wrappers, row template, wiring, tail source, the two-level stack of the latch and multiplexer, LEF writer, PCell library, characteriser, Liberty reader, Verilog and datasheet writers, pitch sweep, headroom post-processor, level check, EM checks of the cells and the block, block schematic writer |
+| `cells/<cell>/` | schematic (`<cell>.spice`, written by hand), layout generator and datasheet |
 | `lef/` | committed LEF, generated by `bottomrail.lef` |
+| `lib/`, `verilog/` | committed Liberty (one file per corner) and Verilog models, generated by `bottomrail.characterise` and `bottomrail.verilog` |
 | `signoff/` | sign-off configurations (`cells.toml` for the cells and the routed block, `headroom.toml` for the headroom bench over every corner, `demo.toml` for the block against its schematic) and the pending list |
 | `block/` | the block's netlist (`bottomrail_demo.v`, written by hand), its OpenROAD steps and the KLayout GDS merge |
 | `benches/` | ngspice decks and their scripts; `benches/headroom/` holds the headroom bench |
-| `doc/` | row template, headroom, routed block, design review, CI budget |
+| `doc/` | row template, headroom, sizing, characterisation, routed block, design review, CI budget |
 | `benches/review/` | schematic-level studies of the review cases (`python3 benches/review/run.py --run-dir build/review`) |
 | `tests/` | pytest tests, our own inputs in `tests/cases/`, planted faults in `tests/faults/` |

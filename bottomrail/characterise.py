@@ -64,7 +64,7 @@ RATE_LOAD = LOADS[1]                     # pF on each output
 RATE_SHARE = 0.8
 RATE_BITS = 16                           # bits of a run, the last half measured
 RATE_ARCS = {"cml_latch_1": ("D", {"CLK": True}), "cml_ef_1": ("A", {}),
-             "cml_mux2_1": ("D0", {"S": False, "D1": False})}
+             "cml_mux2_1": ("D0", {"S": False, "D1": False}), "cml_dff_1": ("D", {}), "cml_buf_1": ("A", {})}
 
 # PIN CAPACITANCE
 CAP_FREQUENCY = 1e9                      # Hz, where Im(Y) / omega gives a bias pin's capacitance
@@ -91,9 +91,14 @@ class Cell:
     enable: str = ""
     data: str = ""
     bias_pins: tuple = ("VB",)
+    flop: bool = False                   # stores on the rising edge of enable instead of while it is high
 
     @property
     def latch(self):
+        return bool(self.enable) and not self.flop
+
+    @property
+    def sequential(self):
         return bool(self.enable)
 
     @property
@@ -110,6 +115,8 @@ CELLS = {
     "cml_latch_1": Cell("cml_latch_1", inputs=("D", "CLK"), output="Q", enable="CLK", data="D"),
     "cml_ef_1": Cell("cml_ef_1", inputs=("A",), output="Y", logic="A"),
     "cml_mux2_1": Cell("cml_mux2_1", inputs=("D0", "D1", "S"), output="Y", logic="(S & D1) | (!S & D0)"),
+    "cml_dff_1": Cell("cml_dff_1", inputs=("D", "CLK"), output="Q", enable="CLK", data="D", flop=True),
+    "cml_buf_1": Cell("cml_buf_1", inputs=("A",), output="Y", logic="A"),
 }
 
 def evaluate(logic, state):
@@ -325,12 +332,59 @@ def clock_run(cell, levels, rising_q, slew, load):
                     edge=opening, length=length))
 
 
+def flop_preset(levels, cell, bit, setting):
+    """Steps that leave a flip-flop holding bit at Q with its clock low, and the time they end.
+
+    The clock starts low, so the master tracks bit, rises to pass it to Q and falls again."""
+    rise = EDGE_AT
+    fall = rise + HOLD_GAP
+    clock = [(0.0, 0.0, False), (rise, setting, True), (fall, setting, False)]
+    return clock, [(0.0, 0.0, bit)], fall + HOLD_GAP
+
+
+def flop_clock_run(cell, levels, rising_q, slew, load):
+    """A flip-flop holding the old data sees new data with its clock low and takes it on a rising edge."""
+    setting = ramp_length(DEFAULT_SLEW)
+    clock, data, ready = flop_preset(levels, cell, not rising_q, setting)
+    change = ready
+    edge_at = change + HOLD_GAP
+    length = ramp_length(slew)
+    drives = {}
+    drives.update(pair_drive(levels, cell.enable, clock + [(edge_at, length, True)]))
+    drives.update(pair_drive(levels, cell.data, data + [(change, setting, rising_q)]))
+    return Run(drives, {output: load * 1e-12 for output in cell.outputs}, edge_at + length + SETTLE,
+               dict(pin=cell.enable, rising=True, state={cell.data: rising_q}, slew=slew, load=load,
+                    edge=edge_at, length=length))
+
+
+def flop_constraint_run(cell, levels, kind, rising_d, offset, clock_slew, data_slew):
+    """A flip-flop's data moves offset before (setup) or after (hold) the rising clock edge, 50 % to 50 %.
+
+    For setup Q holds the old data and must take the new; for hold Q already holds the data and the
+    master must keep it while the data moves away, so Q stands."""
+    setting = ramp_length(DEFAULT_SLEW)
+    clock_length, data_length = ramp_length(clock_slew), ramp_length(data_slew)
+    clock, data, ready = flop_preset(levels, cell, not rising_d, setting)
+    closing = ready + max(SEARCH[1], -SEARCH[0]) + data_length
+    clock_mid = closing + clock_length / 2
+    data_mid = clock_mid - offset if kind == "setup" else clock_mid + offset
+    drives = {}
+    drives.update(pair_drive(levels, cell.enable, clock + [(closing, clock_length, True)]))
+    drives.update(pair_drive(levels, cell.data, data + [(data_mid - data_length / 2, data_length, rising_d)]))
+    stop = max(closing + clock_length, data_mid + data_length) + SETTLE
+    return Run(drives, {output: LOADS[0] * 1e-12 for output in cell.outputs}, stop,
+               dict(kind=kind, rising=rising_d, offset=offset, keep=rising_d if kind == "setup" else not rising_d,
+                    clock_slew=clock_slew, data_slew=data_slew, ready=ready))
+
+
 def constraint_run(cell, levels, kind, rising_d, offset, clock_slew, data_slew):
     """A latch closes on a falling clock edge while its data moves, offset after (hold) or before (setup)
     the clock edge, 50 % to 50 %.
 
     For setup the latch tracks the old data and must store the new one; for hold it tracks the data it
     must keep while the data moves away."""
+    if cell.flop:
+        return flop_constraint_run(cell, levels, kind, rising_d, offset, clock_slew, data_slew)
     clock_length, data_length = ramp_length(clock_slew), ramp_length(data_slew)
     closing = EDGE_AT + max(SEARCH[1], -SEARCH[0]) + data_length
     clock_mid = closing + clock_length / 2
@@ -365,11 +419,39 @@ def pattern_run(cell, levels, pin, state, rate):
                dict(pin=pin, rate=rate, measured_from=EDGE_AT + RATE_BITS * bit / 2))
 
 
+def flop_pattern_run(cell, levels, rate):
+    """A 1010 pattern at rate on the data of a flip-flop, clocked once a bit, half a bit after each data
+    edge, so Q repeats the pattern a bit later."""
+    bit = 1 / rate
+    length = ramp_length(RATE_SLEW)
+    if 2 * length >= bit:
+        raise CharacteriseError(f"rate {rate / 1e9:g} Gbit/s: its clock's half period is shorter than an edge of "
+                                f"{RATE_SLEW * 1e3:g} ps")
+    data = [(0.0, 0.0, False)] + [(EDGE_AT + number * bit, length, number % 2 == 0) for number in range(RATE_BITS)]
+    clock = [(0.0, 0.0, False)]
+    for number in range(RATE_BITS):
+        start = EDGE_AT + number * bit + bit / 2
+        clock += [(start, length, True), (start + bit / 2, length, False)]
+    drives = {}
+    drives.update(pair_drive(levels, cell.data, data))
+    drives.update(pair_drive(levels, cell.enable, clock))
+    return Run(drives, {output: RATE_LOAD * 1e-12 for output in cell.outputs}, EDGE_AT + (RATE_BITS + 1) * bit,
+               dict(pin=cell.data, rate=rate, measured_from=EDGE_AT + RATE_BITS * bit / 2))
+
+
 def state_run(cell, levels, state, held=False):
     """Inputs held at state; a latch that holds first tracks its data with the clock high."""
     drives = {}
     for name, bit in state.items():
         drives.update(static(levels, name, bit))
+    if cell.flop:
+        setting = ramp_length(DEFAULT_SLEW)
+        clock, _, ready = flop_preset(levels, cell, state[cell.data], setting)
+        if state[cell.enable]:
+            clock = clock + [(ready, setting, True)]
+        drives.update(pair_drive(levels, cell.enable, clock))
+        return Run(drives, {output: LOADS[0] * 1e-12 for output in cell.outputs}, ready + SETTLE,
+                   dict(state=dict(state), held=held))
     if held:
         drives.update(pair_drive(levels, cell.enable, [(0.0, 0.0, True), (EDGE_AT, ramp_length(DEFAULT_SLEW), False)]))
     return Run(drives, {output: LOADS[0] * 1e-12 for output in cell.outputs}, EDGE_AT + SETTLE,
@@ -598,10 +680,11 @@ def stored(t, vectors, cell, keep, swing):
     return 1 if final > 0 else -1
 
 
-def stood(t, vectors, cell):
-    """+1 when neither output of a latch moves from its starting level by STAND of its swing, else -1."""
-    output = vector(vectors, f"v({cell.output.lower()})")
-    complement = vector(vectors, f"v({cell.output.lower()}_n)")
+def stood(t, vectors, cell, start=0.0):
+    """+1 when neither output of a latch moves from its level at start by STAND of its swing, else -1."""
+    inside = t >= start
+    output = vector(vectors, f"v({cell.output.lower()})")[inside]
+    complement = vector(vectors, f"v({cell.output.lower()}_n)")[inside]
     swing = abs(float(output[0] - complement[0]))
     if swing <= 0:
         raise CharacteriseError("the latch starts with equal outputs")
@@ -651,6 +734,13 @@ def arc_jobs(cell, configured, folder):
     """Jobs of every delay arc: (related pin, job) pairs."""
     jobs = []
     levels = configured.levels
+    if cell.flop:
+        for rising in (True, False):
+            runs = [flop_clock_run(cell, levels, rising, slew, load) for slew in SLEWS for load in LOADS]
+            title = f"{cell.enable} rising onto {cell.data} = {int(rising)}"
+            jobs.append((cell.enable, Job(cell, configured, runs,
+                                          folder / f"arc_{cell.enable.lower()}_q{int(rising)}", title)))
+        return jobs
     if cell.latch:
         for rising in (True, False):
             title = f"{cell.data} {'rising' if rising else 'falling'} while {cell.enable} is high"
@@ -674,10 +764,13 @@ def arc_jobs(cell, configured, folder):
 def leakage_states(cell):
     """Liberty when strings and the states behind them, with whether a latch holds."""
     states = []
-    if cell.latch:
+    if cell.sequential:
         for enable, data in itertools.product((True, False), repeat=2):
             when = f"{'' if enable else '!'}{cell.enable} & {'' if data else '!'}{cell.data}"
-            states.append((when, {cell.enable: True, cell.data: data}, not enable))
+            if cell.flop:
+                states.append((when, {cell.enable: enable, cell.data: data}, False))
+            else:
+                states.append((when, {cell.enable: True, cell.data: data}, not enable))
         return states
     for values in itertools.product((True, False), repeat=len(cell.inputs)):
         state = dict(zip(cell.inputs, values))
@@ -779,9 +872,15 @@ def maximum_rate(rates, shares, share=RATE_SHARE):
 def rate_figures(cell, configured, folder, cores):
     """Maximum rate of a cell's data arc, with the share of the static swing kept at each rate."""
     pin, state = RATE_ARCS[cell.name]
-    pattern = Job(cell, configured, [pattern_run(cell, configured.levels, pin, state, rate) for rate in RATES],
-                  folder / "rate", f"1010 pattern on {pin} at {len(RATES)} rates")
-    statics = [state_run(cell, configured.levels, {**state, pin: bit}) for bit in (False, True)]
+    if cell.flop:
+        rates = [rate for rate in RATES if 2 * ramp_length(RATE_SLEW) < 1 / rate]
+        runs = [flop_pattern_run(cell, configured.levels, rate) for rate in rates]
+        statics = [state_run(cell, configured.levels, {cell.enable: False, pin: bit}) for bit in (False, True)]
+    else:
+        rates = list(RATES)
+        runs = [pattern_run(cell, configured.levels, pin, state, rate) for rate in rates]
+        statics = [state_run(cell, configured.levels, {**state, pin: bit}) for bit in (False, True)]
+    pattern = Job(cell, configured, runs, folder / "rate", f"1010 pattern on {pin} at {len(rates)} rates")
     for run in statics:
         run.loads = {output: RATE_LOAD * 1e-12 for output in cell.outputs}
     levels = Job(cell, configured, statics, folder / "rate_levels", f"static levels with {pin} low and high")
@@ -792,7 +891,7 @@ def rate_figures(cell, configured, folder, cores):
         raise CharacteriseError(f"{cell.name}: {cell.output} does not follow {pin}")
     shares = [pattern_swing(t, vectors, cell.output, run.meta["measured_from"]) / swing
               for run, (t, vectors) in zip(pattern.runs, pattern_results)]
-    return dict(pin=pin, swing=swing, rates=list(RATES), shares=shares, maximum=maximum_rate(RATES, shares))
+    return dict(pin=pin, swing=swing, rates=rates, shares=shares, maximum=maximum_rate(rates, shares))
 
 
 # CONSTRAINTS
@@ -801,7 +900,8 @@ def search_job(cell, configured, folder, kind, rising, clock_slew, data_slew, br
     offsets = np.linspace(bracket[0], bracket[1], POINTS)
     runs = [constraint_run(cell, configured.levels, kind, rising, float(offset), clock_slew, data_slew)
             for offset in offsets]
-    title = (f"{kind} of {cell.data} {'rising' if rising else 'falling'} against {cell.enable} falling, "
+    title = (f"{kind} of {cell.data} {'rising' if rising else 'falling'} against {cell.enable} "
+             f"{'rising' if cell.flop else 'falling'}, "
              f"slews {clock_slew * 1e3:g} and {data_slew * 1e3:g} ps, {bracket[0] * 1e12:.4g} to "
              f"{bracket[1] * 1e12:.4g} ps")
     name = f"{kind}_{'rise' if rising else 'fall'}_{clock_slew * 1e3:g}_{data_slew * 1e3:g}"
@@ -840,7 +940,8 @@ def constraints(cell, configured, folder, cores):
         for key, job, results in zip(keys, jobs, simulate_all(jobs, cores)):
             # Setup counts the new data once stored; hold also refuses a glitch of half the swing on the held output.
             outcomes = [stored(t, vectors, cell, run.meta["keep"], swing) if key[0] == "setup"
-                        else stood(t, vectors, cell) for run, (t, vectors) in zip(job.runs, results)]
+                        else stood(t, vectors, cell, run.meta.get("ready", 0.0))
+                        for run, (t, vectors) in zip(job.runs, results)]
             offsets = [run.meta["offset"] for run in job.runs]
             try:
                 brackets[key] = boundary(offsets, outcomes)
@@ -918,14 +1019,14 @@ def characterise_cell(cell, configured, folder, cores):
         for pin, found in by_pin.items():
             figures.arcs[pin] = arc_tables(found)
             figures.energies[pin] = energy_tables(found)
-            figures.senses[pin] = "non_unate" if cell.latch and pin == cell.enable else (
-                "positive_unate" if cell.latch else sense(cell, pin))
+            figures.senses[pin] = "non_unate" if cell.sequential and pin == cell.enable else (
+                "positive_unate" if cell.sequential else sense(cell, pin))
         figures.capacitance.update(pin_capacitances(cell, configured, jobs, results))
         for output in cell.outputs:
             figures.swing[output] = worst([entry["swing"] for pin in by_pin for (name, _, _, _), found
                                            in by_pin[pin].items() if name == output for entry in found])
         figures.rate = rate_figures(cell, configured, folder, cores)
-        if cell.latch:
+        if cell.sequential:
             figures.constraints = {key: value * 1e9 for key, value in constraints(cell, configured, folder,
                                                                                   cores).items()}
     for pin in cell.bias_pins:
@@ -989,7 +1090,7 @@ def index_text(values):
 
 
 def output_function(cell, output):
-    if cell.latch:
+    if cell.sequential:
         return "IQ" if output == cell.output else "IQN"
     return cell.logic if output == cell.output else f"!({cell.logic})"
 
@@ -1001,7 +1102,9 @@ def liberty_cell(cell, figures):
               "    pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }"]
     for when, value in figures.leakage.items() if len(figures.leakage) > 1 else ():
         lines.append(f'    leakage_power () {{ when : "{when}"; value : {number(value)}; }}')
-    if cell.latch:
+    if cell.flop:
+        lines.append(f'    ff (IQ, IQN) {{ clocked_on : "{cell.enable}"; next_state : "{cell.data}"; }}')
+    elif cell.latch:
         lines.append(f'    latch (IQ, IQN) {{ enable : "{cell.enable}"; data_in : "{cell.data}"; }}')
 
     # INPUTS
@@ -1009,12 +1112,12 @@ def liberty_cell(cell, figures):
         lines += [f"    pin ({name}) {{", "      direction : input;",
                   f"      capacitance : {number(figures.capacitance[name])};",
                   f'      complementary_pin : "{name}_N";']
-        if cell.latch and name == cell.enable:
+        if cell.sequential and name == cell.enable:
             lines.append("      clock : true;")
-        if cell.latch and name == cell.data:
+        if cell.sequential and name == cell.data:
             for kind in ("setup", "hold"):
                 lines += ["      timing () {", f'        related_pin : "{cell.enable}";',
-                          f"        timing_type : {kind}_falling;"]
+                          f"        timing_type : {kind}_{'rising' if cell.flop else 'falling'};"]
                 for rising, group in ((True, "rise_constraint"), (False, "fall_constraint")):
                     table = [[figures.constraints[(kind, rising, clock, data)] for data in CONSTRAINT_SLEWS]
                              for clock in CONSTRAINT_SLEWS]
@@ -1038,7 +1141,7 @@ def liberty_cell(cell, figures):
             if output != cell.output and timing_sense != "non_unate":
                 timing_sense = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}[timing_sense]
             lines += ["      timing () {", f'        related_pin : "{pin}";']
-            if cell.latch and pin == cell.enable:
+            if cell.sequential and pin == cell.enable:
                 lines.append("        timing_type : rising_edge;")
             lines.append(f"        timing_sense : {timing_sense};")
             for edge_name in ("rise", "fall"):
@@ -1134,7 +1237,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bottomrail.characterise",
                                      description="Liberty of the row cells from their extracted netlists")
     parser.add_argument("--corner", action="append", required=True, help="corner of signoff/cells.toml")
-    parser.add_argument("--cell", action="append", help="cells to characterise (default: every cell)")
+    parser.add_argument("--cell", action="append", help="cells to characterise (default: those of the configuration)")
     parser.add_argument("--run-dir", type=Path, default=ROOT / "build" / "char")
     parser.add_argument("--lib-dir", type=Path, default=ROOT / "build" / "lib")
     parser.add_argument("--extracted", type=Path, default=EXTRACTED)
@@ -1144,10 +1247,12 @@ def main(argv=None):
     try:
         config = read_config(args.config)
         table = corners(config)
-        names = args.cell or list(CELLS)
+        names = args.cell or config.get("library", {}).get("cells", [])
+        if not names:
+            raise CharacteriseError(f"{args.config}: no cells in [library]")
         for name in names:
             if name not in CELLS:
-                raise CharacteriseError(f"cell {name!r} unknown (cells: {', '.join(CELLS)})")
+                raise CharacteriseError(f"cell {name!r} unknown to the characteriser (cells: {', '.join(CELLS)})")
         for corner_name in args.corner:
             if corner_name not in table:
                 raise CharacteriseError(f"corner {corner_name!r} not in {args.config}")

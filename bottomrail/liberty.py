@@ -239,6 +239,19 @@ class Latch:
 
 
 @dataclass
+class Flop:
+    names: list              # the internal state and its inverse, IQ and IQN
+    clocked_on: str
+    next_state: str
+    attributes: dict
+    line: int
+
+    @property
+    def data_in(self):
+        return self.next_state
+
+
+@dataclass
 class Leakage:
     when: str
     value: float
@@ -255,6 +268,7 @@ class Cell:
     pg_pins: dict
     latches: list
     group: Group
+    flops: list = field(default_factory=list)
 
 
 @dataclass
@@ -413,7 +427,7 @@ def read_cell(group, templates, path):
     leakage = group.value("cell_leakage_power")
     if leakage is not None:
         leakage = number(leakage, path, group.attributes["cell_leakage_power"][1], "cell_leakage_power")
-    pins, pg_pins, latches, leakages = {}, {}, [], []
+    pins, pg_pins, latches, leakages, flops = {}, {}, [], [], []
     for child in group.groups:
         if child.kind in ("pin", "pg_pin"):
             pin_name = single_arg(child, path)
@@ -428,12 +442,17 @@ def read_cell(group, templates, path):
                 raise LibertyError(f"{path}:{child.line}: latch needs two names, such as (IQ, IQN)")
             latches.append(Latch(list(child.args), child.value("enable"), child.value("data_in"),
                                  {key: value for key, (value, _) in child.attributes.items()}, child.line))
+        elif child.kind == "ff":
+            if len(child.args) != 2 or not all(child.args):
+                raise LibertyError(f"{path}:{child.line}: ff needs two names, such as (IQ, IQN)")
+            flops.append(Flop(list(child.args), child.value("clocked_on"), child.value("next_state"),
+                              {key: value for key, (value, _) in child.attributes.items()}, child.line))
         elif child.kind == "leakage_power":
             if "value" not in child.attributes:
                 raise LibertyError(f"{path}:{child.line}: leakage_power without a value")
             value = number(child.value("value"), path, child.attributes["value"][1], "leakage_power value")
             leakages.append(Leakage(child.value("when"), value, child.line))
-    return Cell(name, area, leakage, leakages, pins, pg_pins, latches, group)
+    return Cell(name, area, leakage, leakages, pins, pg_pins, latches, group, flops)
 
 
 def read_library(group, path):

@@ -26,7 +26,7 @@ EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
 CHECKS = {"setup_rising": ("$setup", "posedge"), "setup_falling": ("$setup", "negedge"),
           "hold_rising": ("$hold", "posedge"), "hold_falling": ("$hold", "negedge")}
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-CELL_GROUPS = ("pin", "pg_pin", "latch", "leakage_power")
+CELL_GROUPS = ("pin", "pg_pin", "latch", "ff", "leakage_power")
 
 
 class ModelError(Exception):
@@ -193,6 +193,27 @@ def latch_lines(library, cell, inputs):
                   f"  assign {inverse} = ~{state};"]
         states[state] = latch
         states[inverse] = latch
+    for flop in cell.flops:
+        where = place(library, flop.line, cell) + f", ff {', '.join(flop.names)}"
+        extra = sorted(set(flop.attributes) - {"clocked_on", "next_state"})
+        if extra:
+            raise ModelError(f"{where}: {', '.join(extra)} is not modelled")
+        if not flop.clocked_on or not flop.next_state:
+            raise ModelError(f"{where}: clocked_on and next_state are both needed")
+        if flop.clocked_on not in inputs:
+            raise ModelError(f"{where}: clocked_on must be one input pin, not {flop.clocked_on!r}")
+        state, inverse = flop.names
+        for name in flop.names:
+            if not IDENTIFIER.fullmatch(name) or name in cell.pins or name in cell.pg_pins or name in states:
+                raise ModelError(f"{where}: {name} is not a plain name, or is taken by a pin or another state")
+        _, data = translate(flop.next_state, inputs, f"{where}, next_state")
+        lines += [f"  reg {state};",
+                  f"  wire {inverse};",
+                  f"  always @(posedge {flop.clocked_on})",
+                  f"    {state} <= {data};",
+                  f"  assign {inverse} = ~{state};"]
+        states[state] = flop
+        states[inverse] = flop
     return lines, states
 
 
@@ -274,7 +295,7 @@ def model(library, cell, ports, schematic):
     inputs = [name for name in ports if name in cell.pins and cell.pins[name].direction in ("input", "inout")]
     body, states = latch_lines(library, cell, inputs)
     if body:
-        body = ["", "  // LATCH"] + body
+        body = ["", "  // STATE"] + body
 
     outputs = []
     for name in ports:

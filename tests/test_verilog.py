@@ -341,3 +341,53 @@ def test_command_line_fails_on_a_missing_file(tmp_path):
     assert result.returncode == 1
     assert "nothing_tt.lib" in result.stderr
     assert not list(tmp_path.iterdir())
+
+
+# FLIP-FLOP
+
+FLOP_BENCH = """`timescale 1ps/1fs
+module bench;
+  reg d, clock;
+  wire q, q_n;
+  cml_dff_1 dut (.D(d), .D_N(~d), .CLK(clock), .CLK_N(~clock), .Q(q), .Q_N(q_n), .VB(1'b0), .VCC(), .VEE());
+  initial begin
+    clock = 0; d = 1;
+    #10 clock = 1;
+    #10 $display("edge %b %b", q, q_n);
+    d = 0;
+    #10 $display("high %b %b", q, q_n);
+    clock = 0;
+    #10 $display("low %b %b", q, q_n);
+    clock = 1;
+    #10 $display("edge %b %b", q, q_n);
+    $finish;
+  end
+endmodule
+"""
+
+
+def flop():
+    return verilog.generate(CASES / "flop_tt.lib", schematic=SCHEMATIC)["cml_dff_1"]
+
+
+def test_the_flop_takes_its_data_on_the_rising_edge_only(tmp_path):
+    output = simulate(tmp_path, {"cml_dff_1": flop()}, FLOP_BENCH)
+    assert [line for line in output.splitlines() if "$finish" not in line] == [
+        "edge 1 0", "high 1 0", "low 1 0", "edge 0 1"]
+
+
+def test_the_flops_arcs_and_checks_are_on_the_rising_edge():
+    text = flop()
+    assert specify_line(text, "(posedge CLK") == (
+        f"(posedge CLK => (Q : D)) = ({ps(LATCH_D_Q_RISE[verilog.INDEX_1][verilog.INDEX_2])}, "
+        f"{ps(LATCH_D_Q_FALL[verilog.INDEX_1][verilog.INDEX_2])});")
+    assert specify_line(text, "$setup") == (
+        f"$setup(D, posedge CLK, {ps(SETUP_RISE[verilog.INDEX_1][verilog.INDEX_2])});")
+    assert specify_line(text, "$hold") == f"$hold(posedge CLK, D, {ps(HOLD_FALL[verilog.INDEX_1][verilog.INDEX_2])});"
+
+
+def test_a_flop_clocked_on_an_expression_fails(tmp_path):
+    text = (CASES / "flop_tt.lib").read_text().replace('clocked_on : "CLK"', 'clocked_on : "CLK & D"')
+    (tmp_path / "flop_tt.lib").write_text(text)
+    with pytest.raises(ModelError, match="clocked_on"):
+        verilog.generate(tmp_path / "flop_tt.lib", schematic=SCHEMATIC)

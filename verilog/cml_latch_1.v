@@ -11,7 +11,7 @@ module cml_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, VB, VCC, VEE);
   output Q, Q_N;
   inout VCC, VEE;
 
-  // LATCH
+  // STATE
   reg IQ;
   wire IQN;
   always @*

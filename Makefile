@@ -115,6 +115,13 @@ block-em: block
 	$(PYTHON) -m bottomrail.block_em --def $(BLOCK_DIR)/6_final.def --pending signoff/pending \
 	  $(foreach cell,$(CELLS),--lef lef/$(cell).lef --probes build/gds/$(cell).em.json)
 
+# The same check on the worst orderings of every row cell on the block's rows and grid (doc/block.rst).
+# It fails while the cells' Metal1 rail is 2.4 um wide (design review B1), so test does not run it yet.
+block-orders: block
+	$(PYTHON) -m bottomrail.orderings --def $(BLOCK_DIR)/6_final.def \
+	  $(foreach cell,$(CELLS),--lef lef/$(cell).lef --probes build/gds/$(cell).em.json) \
+	  --stand-in cml_dff_1=cml_latch_1+cml_latch_1 --stand-in cml_buf_1=cml_mux2_1
+
 # TESTS
 
 $(VENV)/bin/pytest:

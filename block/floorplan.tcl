@@ -12,12 +12,12 @@ read_verilog $verilog
 link_design $top
 
 # FLOORPLAN
-# Three rows of 189 sites. The core starts on whole tracks (4.80 = 10 x 0.48 and 5.04 = 12 x 0.42),
+# Four rows of 189 sites. The core starts on whole tracks (4.80 = 10 x 0.48 and 5.04 = 12 x 0.42),
 # so that the tracks, half a pitch in from the die origin, are half a pitch in from every cell
 # origin as the row template asks.
 set site_w 0.48
 set row_h 16.8
-set rows 3
+set rows 4
 set sites 189
 set core_x0 4.80
 set core_y0 5.04
@@ -61,9 +61,9 @@ make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 # BIAS CELL AND IREF
 # The bias cell sits at the start of the first row. IREF carries up to 1.15 mA, more than a
 # minimum wire or a router's via holds (doc/row.rst), so the block's IREF pin is itself the wire,
-# on Metal2 with no via. It runs up from the die's lower edge, 0.8 um wide, one track left of the
-# cell's IREF pin to keep clear of the cell's Metal2 right of that pin, and ends in a joint that
-# covers the whole cell pin and the 0.9 um below it. All of it is taken from the cell's LEF pin.
+# on Metal2 with no via. It enters from the die's left edge at the height of the cell's IREF pin,
+# as tall as that pin (0.84 um) and over its whole width, taken from the cell's LEF pin. It crosses
+# no rail, which leaves the Metal2 followpins of the grid unbroken.
 set bias [$block findInst XBIAS]
 if {$bias eq "NULL"} {
   puts stderr "block: the netlist has no instance XBIAS"
@@ -79,36 +79,36 @@ if {$cell_pin eq "NULL"} {
   exit 1
 }
 set box [$cell_pin getBBox]
-set pin_left [expr {[$box xMin] + [um $core_x0]}]
 set pin_right [expr {[$box xMax] + [um $core_x0]}]
 set pin_bottom [expr {[$box yMin] + [um $core_y0]}]
 set pin_top [expr {[$box yMax] + [um $core_y0]}]
-set wire_centre [expr {($pin_left + $pin_right) / 2 - [um 0.48]}]
-set wire_left [expr {$wire_centre - [um 0.4]}]
-set wire_right [expr {$wire_centre + [um 0.4]}]
-set joint_bottom [expr {$pin_bottom - [um 0.9]}]
 
 set metal2 [[ord::get_db_tech] findLayer Metal2]
 set pin [odb::dbBPin_create [$block findBTerm IREF]]
-odb::dbBox_create $pin $metal2 $wire_left 0 $wire_right $joint_bottom
-odb::dbBox_create $pin $metal2 $wire_left $joint_bottom $pin_right $pin_top
+odb::dbBox_create $pin $metal2 0 $pin_bottom $pin_right $pin_top
 $pin setPlacementStatus FIRM
 
 # POWER GRID
 # The rules are those of doc/row.rst, Rails, straps and EM. Metal1 rails of 2.4 um lie on every
-# row edge, over the cells' own rails, and TopMetal1 straps, one VCC and one VEE every 12.0 um,
-# are joined to the rails by via stacks. At 2.48 um a strap holds two columns of TopVia1 (four cuts over a rail),
-# enough for the 3.84 mA that a stack can collect; at 1.64 um it holds one. The first pair starts
-# 1.0 um into the core, so that a strap of each supply lies within 6 um of every row end.
+# row edge, over the cells' own rails, and Metal2 rails of 2.0 um over them, inside the band that
+# the cells keep free of metal above Metal1. A Metal2 rail of 2.4 um would leave a router's wire on
+# the first track above the band (its edge 1.37 um from the row edge) short of the Metal2 space,
+# where the flip-flop's clock lines are reached. pdngen joins the two by one Via1 array along the
+# whole rail. TopMetal1 straps, one VCC and one VEE every 12.0 um, are joined to the Metal2 rails
+# by via stacks. At 2.48 um a strap holds two columns of TopVia1 (four cuts over a rail), enough
+# for the 3.84 mA that a stack can collect; at 1.64 um it holds one. The first pair starts 1.0 um
+# into the core, so that a strap of each supply lies within 6 um of every row end.
 add_global_connection -net VCC -pin_pattern {^VCC$} -power
 add_global_connection -net VEE -pin_pattern {^VEE$} -ground
 global_connect
 set_voltage_domain -name CORE -power VCC -ground VEE
 define_pdn_grid -name grid -voltage_domains CORE -pins TopMetal1 -starts_with POWER
 add_pdn_stripe -grid grid -layer Metal1 -width 2.4 -followpins
+add_pdn_stripe -grid grid -layer Metal2 -width 2.0 -followpins
 add_pdn_stripe -grid grid -layer TopMetal1 -width 2.48 -spacing 1.64 -pitch 12.0 -offset 1.0 \
   -starts_with POWER
-add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
+add_pdn_connect -grid grid -layers {Metal1 Metal2}
+add_pdn_connect -grid grid -layers {Metal2 TopMetal1}
 pdngen
 
 write_db [file join $dir 1_floorplan.odb]

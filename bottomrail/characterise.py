@@ -41,16 +41,16 @@ RAMP = SLEW_HIGH - SLEW_LOW              # a straight ramp passes 10 to 90 % in 
 # TRANSIENT
 EDGE_AT = 50e-12                         # s, first edge of a run
 SETTLE = 300e-12                         # s, after the last edge
-MAX_STEP = 0.5e-12                       # s
+MAX_STEP = 1e-12                         # s
 SETTLED = 0.01                           # share of the swing an output may still move over the last TAIL
 TAIL = 50e-12                            # s
 HOLD_GAP = 150e-12                       # s, between the edges that set a latch's state
 
 # CONSTRAINT SEARCH
 # Each round simulates POINTS offsets across the bracket in one ngspice run and keeps the two around
-# the change; ROUNDS rounds narrow 120 ps to 0.23 ps.
-SEARCH = (-60e-12, 60e-12)               # s, data edge against clock edge, 50 % to 50 %
-POINTS = 9
+# the change; ROUNDS rounds narrow 60 ps to 0.28 ps.
+SEARCH = (-30e-12, 30e-12)               # s, data edge against clock edge, 50 % to 50 %
+POINTS = 7
 ROUNDS = 3
 STORED = 0.5                             # share of the swing Q - Q_N must hold, at the right sign, to count as stored
 STAND = 0.5                              # share of its swing a held output may move by
@@ -65,6 +65,14 @@ RATE_SHARE = 0.8
 RATE_BITS = 16                           # bits of a run, the last half measured
 RATE_ARCS = {"cml_latch_1": ("D", {"CLK": True}), "cml_ef_1": ("A", {}),
              "cml_mux2_1": ("D0", {"S": False, "D1": False}), "cml_dff_1": ("D", {}), "cml_buf_1": ("A", {})}
+
+# SMALL-SIGNAL GAIN
+# Differential gain at the input crossing, with both pins of the pair at the common level of the lines
+# of cml_term50, 150 mV below VCC. 1 GHz lies above the thermal corner of the HBT model, where
+# self-heating no longer follows the signal, and far below the output pole.
+GAIN_PINS = {"cml_buf_1": "A"}
+GAIN_COMMON = 0.15                       # V below VCC
+GAIN_FREQUENCY = 1e9                     # Hz
 
 # PIN CAPACITANCE
 CAP_FREQUENCY = 1e9                      # Hz, where Im(Y) / omega gives a bias pin's capacitance
@@ -558,7 +566,7 @@ def simulate(job):
 
 def read_run(path, signals, run):
     try:
-        t, vectors = waveform.read_wrdata(path, signals)
+        t, vectors = waveform.read_wrdata(path, signals, keep_last=True)
     except waveform.WaveformError as error:
         raise CharacteriseError(str(error)) from None
     if t[-1] < run.stop * (1 - 1e-6):
@@ -816,9 +824,46 @@ def ac_capacitance_text(cell, configured, pin):
     return "\n".join(lines) + "\n"
 
 
+def ac_gain_text(cell, configured, pin):
+    """Deck of the differential gain of a pair at its input crossing."""
+    corner = configured.corner
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    common = corner.vdd - GAIN_COMMON
+    lines = [
+        f"{cell.name} at {corner.name}, differential gain from {pin} at the crossing",
+        f".lib {models / 'cornerHBT.lib'} hbt_{corner.hbt}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
+        *(f".include {path}" for path in configured.netlists),
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        f"VVCC VCC 0 {corner.vdd:g}",
+        "VVEE VEE 0 0",
+        configured.fixture.strip(),
+        "XDUT " + " ".join(configured.ports) + f" {cell.name}",
+        f"{source_name(pin)} {pin} 0 DC {common:g} AC 0.5",
+        f"{source_name(pin + '_N')} {pin}_N 0 DC {common:g} AC 0.5 180",
+    ]
+    for output in cell.outputs:
+        lines.append(f"CLOAD_{output} {output} 0 {LOADS[1] * 1e-12:g}")
+    output = cell.output.lower()
+    lines += [".control", "set num_threads = 1", f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
+              f"let gain = real(mag(v({output}) - v({output}_n)))", "print gain", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ac_gain(cell, configured, pin, folder):
+    return run_printed(folder, ac_gain_text(cell, configured, pin), "gain")
+
+
 def ac_capacitance(cell, configured, pin, folder):
+    return run_printed(folder, ac_capacitance_text(cell, configured, pin), "capacitance")
+
+
+def run_printed(folder, text, name):
+    """Runs a deck in its own folder and returns the one value it prints under name."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.cir").write_text(ac_capacitance_text(cell, configured, pin))
+    (folder / "deck.cir").write_text(text)
     init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copy(init, folder / ".spiceinit")
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
@@ -830,7 +875,7 @@ def ac_capacitance(cell, configured, pin, folder):
     line = fatal_line(result.stdout) or fatal_line(result.stderr)
     if line is not None:
         raise CharacteriseError(f"{folder}: ngspice reported '{line}'")
-    return printed(result.stdout, "capacitance", folder)
+    return printed(result.stdout, name, folder)
 
 
 def printed(text, name, where):
@@ -966,6 +1011,7 @@ class Figures:
     swing: dict = field(default_factory=dict)         # output: V
     rate: dict = field(default_factory=dict)          # maximum rate of the data arc and its ladder
     current: dict = field(default_factory=dict)       # when: VCC current in mA
+    gain: dict = field(default_factory=dict)          # differential gain at the input crossing
 
 
 def arc_results(cell, configured, job, results):
@@ -1007,6 +1053,18 @@ def pin_capacitances(cell, configured, jobs, results):
     return {name: value * 1e12 for name, value in values.items()}
 
 
+def capacitance_jobs(cell, configured, folder, pins):
+    """Edges on pins that no delay arc drives, in every state of the other inputs, for their capacitance."""
+    jobs = []
+    for pin in pins:
+        others = [name for name in cell.inputs if name != pin]
+        runs = [edge_run(cell, configured.levels, pin, rising, dict(zip(others, values)), CAP_SLEW, LOADS[0])
+                for values in itertools.product((False, True), repeat=len(others)) for rising in (True, False)]
+        jobs.append((pin, Job(cell, configured, runs, folder / f"cap_{pin.lower()}_edges",
+                              f"edges on {pin} for its capacitance")))
+    return jobs
+
+
 def characterise_cell(cell, configured, folder, cores):
     figures = Figures(cell.name, configured.corner.name)
     if cell.output:
@@ -1021,11 +1079,19 @@ def characterise_cell(cell, configured, folder, cores):
             figures.energies[pin] = energy_tables(found)
             figures.senses[pin] = "non_unate" if cell.sequential and pin == cell.enable else (
                 "positive_unate" if cell.sequential else sense(cell, pin))
-        figures.capacitance.update(pin_capacitances(cell, configured, jobs, results))
+        driven = {pin for pin, _ in jobs}
+        extra = capacitance_jobs(cell, configured, folder, [pin for pin in cell.inputs if pin not in driven])
+        figures.capacitance.update(pin_capacitances(cell, configured, jobs + extra,
+                                                    results + simulate_all([job for _, job in extra], cores)
+                                                    if extra else results))
         for output in cell.outputs:
             figures.swing[output] = worst([entry["swing"] for pin in by_pin for (name, _, _, _), found
                                            in by_pin[pin].items() if name == output for entry in found])
         figures.rate = rate_figures(cell, configured, folder, cores)
+        if cell.name in GAIN_PINS:
+            pin = GAIN_PINS[cell.name]
+            figures.gain = dict(pin=pin, frequency=GAIN_FREQUENCY, common=configured.corner.vdd - GAIN_COMMON,
+                                value=ac_gain(cell, configured, pin, folder / f"gain_{pin.lower()}"))
         if cell.sequential:
             figures.constraints = {key: value * 1e9 for key, value in constraints(cell, configured, folder,
                                                                                   cores).items()}
@@ -1226,7 +1292,7 @@ def figures_record(figures):
                       for (output, edge_name), table in found.items()} for pin, found in entry.items()}
     return dict(cell=figures.cell, corner=figures.corner, area=figures.area, arcs=tables(figures.arcs),
                 senses=figures.senses, energies=tables(figures.energies), capacitance=figures.capacitance,
-                leakage=figures.leakage, current=figures.current, swing=figures.swing, rate=figures.rate,
+                leakage=figures.leakage, current=figures.current, swing=figures.swing, rate=figures.rate, gain=figures.gain,
                 constraints=[dict(kind=kind, rising=rising, clock_slew=clock, data_slew=data, value=value)
                              for (kind, rising, clock, data), value in figures.constraints.items()])
 

@@ -9,7 +9,7 @@ import numpy as np
 
 from bottomrail import liberty, verilog
 from bottomrail.cell import load_generator
-from bottomrail.characterise import LIBRARY, RATE_LOAD, RATE_SHARE, RATE_SLEW, SLEW_HIGH, SLEW_LOW
+from bottomrail.characterise import GAIN_COMMON, LIBRARY, RATE_LOAD, RATE_SHARE, RATE_SLEW, SLEW_HIGH, SLEW_LOW
 from bottomrail.liberty import LibertyError
 from bottomrail.verilog import ModelError
 
@@ -35,6 +35,13 @@ SWING_BOUNDS = (0.9, 1.1)      # the off device's current and the extracted load
 # so the cell's rate lies above it; 2 % is left for the interpolation on the ladder. The lower bound then
 # also fails a check that takes the faster edge (0.93 for the latch and 0.75 for the multiplexer at tt).
 RATE_BOUNDS = (0.98, 1.33)
+
+# The hand gain takes g_m = I_C / V_T, which the model's high-injection and base-resistance terms lower
+# by some 10 %, and the emitter resistance of the kit's model card. A factor of 2 either way fails.
+GAIN_CELLS = ("cml_buf_1",)
+GAIN_BOUNDS = (0.8, 1.2)
+EMITTER_RESISTANCE = 28.52     # ohm, re of one npn13G2 emitter (Nx = 1) at hbt_typ, 7.13 ohm x 4 / Nx
+BOLTZMANN_OVER_CHARGE = 8.617333e-5   # V/K
 
 
 class DatasheetError(Exception):
@@ -128,6 +135,18 @@ def rate_record(record, where):
 
 
 # LIBERTY
+
+def gain_record(record, where):
+    gain = record.get("gain")
+    if not isinstance(gain, dict) or not gain:
+        return None
+    missing = [key for key in ("pin", "frequency", "common", "value") if key not in gain]
+    if missing:
+        raise DatasheetError(f"{where}: gain record without {', '.join(missing)}")
+    return dict(pin=gain["pin"], frequency=number(gain["frequency"], f"{where}, gain frequency"),
+                common=number(gain["common"], f"{where}, gain common level"),
+                value=number(gain["value"], f"{where}, gain"))
+
 
 def primary_output(cell):
     outputs = [name for name, pin in cell.pins.items() if pin.direction == "output"]
@@ -246,14 +265,25 @@ def logic_rows(name, corners):
         rows.append((f"Delay from {arc}, rise / fall (ps)", delays,
                      f"``make lib``, Liberty cell_rise and cell_fall at {transition:g} ps and {load:g} fF, "
                      f"the larger of {output} and {output}_N"))
+    gains = {corner.name: gain_record(corner.records[name], f"{name} at {corner.name}") for corner in corners}
+    if any(gains.values()):
+        if not all(gains.values()):
+            raise DatasheetError(f"{name}: a gain at one corner only")
+        gain_pin = same([gain["pin"] for gain in gains.values()], "the gain's input", name)
+        frequency = same([gain["frequency"] for gain in gains.values()], "the gain's frequency", name)
+        rows.append((f"Differential gain from {gain_pin} at the crossing",
+                     {corner: f"{gain['value']:.3f}" for corner, gain in gains.items()},
+                     f"``make lib``, AC at {frequency / 1e9:g} GHz, both inputs {GAIN_COMMON * 1e3:g} mV below VCC"))
     rows.append((f"Maximum rate from {pin} (Gbit/s)", {corner: rate_text(rate) for corner, rate in rates.items()},
                  f"``make lib``, 1010 pattern on {pin}"))
     ladder = next(iter(rates.values())).rates
+    flop = bool(cells[corners[0].name].flops)
+    clocked = " and the clock rises once a bit, half a bit after each data edge" if flop else ""
     text = (f"The figures are from the characterisation run of ``make lib`` that wrote the committed "
             f"``lib/{LIBRARY}_{corners[0].name}.lib`` and ``lib/{LIBRARY}_{corners[1].name}.lib``. The maximum rate is "
             f"the rate at which {output} keeps {RATE_SHARE * 100:g} % of its static swing while a 1010 pattern "
-            f"with {RATE_SLEW * 1e3:g} ps edges drives {pin}, with {RATE_LOAD * 1e3:g} fF on each output. It is "
-            f"interpolated on a ladder of {ladder[0] / 1e9:g} to {ladder[-1] / 1e9:g} Gbit/s.")
+            f"with {RATE_SLEW * 1e3:g} ps edges drives {pin}{clocked}, with {RATE_LOAD * 1e3:g} fF on each output. "
+            f"It is interpolated on a ladder of {ladder[0] / 1e9:g} to {ladder[-1] / 1e9:g} Gbit/s.")
     return text, rows
 
 
@@ -457,9 +487,27 @@ def rate_comparison(corner, name):
                       at_least=rate.maximum is None)
 
 
+def gain_comparison(corner, name, r_load=None):
+    """Gain at the crossing against R_C / (V_T / I_C + R_E), each device at half the tail current."""
+    cell, record = cell_record(corner, name)
+    where = f"{name} at {corner.name}"
+    gain = gain_record(record, where)
+    if gain is None:
+        raise DatasheetError(f"{where}: no gain record")
+    current = tail_current(record, where) / 2e3
+    temperature = number(float(corner.library.attributes.get("nom_temperature", "nan")), f"{where}, temperature")
+    thermal = BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+    r_load = load_resistance(name) if r_load is None else r_load
+    hand = r_load / (thermal / current + EMITTER_RESISTANCE)
+    how = (f"R_C / (V_T / I_C + R_E) = {r_load:g} / ({thermal * 1e3:.2f} mV / {current * 1e3:.4f} mA + "
+           f"{EMITTER_RESISTANCE:g}) ohm")
+    return Comparison("gain", name, corner.name, gain["value"], hand, "", how, GAIN_BOUNDS)
+
+
 def comparisons(corner):
     return ([swing_comparison(corner, name) for name in SWING_CELLS] +
-            [rate_comparison(corner, name) for name in RATE_CELLS])
+            [rate_comparison(corner, name) for name in RATE_CELLS] +
+            [gain_comparison(corner, name) for name in GAIN_CELLS if name in corner.library.cells])
 
 
 # COMMAND

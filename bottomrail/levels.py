@@ -39,6 +39,17 @@ PIN_LEVELS = {
         "Y": "L1", "Y_N": "L1",
         "VB": "bias",
     },
+    "cml_buf_1": {
+        "A": "L1", "A_N": "L1",
+        "Y": "L1", "Y_N": "L1",
+        "VB": "bias",
+    },
+    "cml_dff_1": {
+        "D": "L1", "D_N": "L1",
+        "CLK": "L2", "CLK_N": "L2",
+        "Q": "L1", "Q_N": "L1",
+        "VB": "bias",
+    },
 }
 
 

@@ -86,6 +86,24 @@ SIZES = {
         "nx_d0": nx("XQD0A", "XQD0B"),
         **STACK,
     },
+    "cml_dff_1": {
+        "nx_lower": nx("XMQC1", "XMQC2", "XSQC1", "XSQC2"),
+        "nx_track": nx("XMQT1", "XMQT2", "XSQT1", "XSQT2"),
+        "nx_latch": nx("XMQL1", "XMQL2", "XSQL1", "XSQL2"),
+        "nx_tail": nx("XMQS", "XSQS"),
+        "i_tail": WIRES,
+        "r_load": rppd("r_load", "w_load", "XMRL1", "XMRL2", "XSRL1", "XSRL2"),
+        "w_load": rppd("r_load", "w_load", "XMRL1", "XMRL2", "XSRL1", "XSRL2"),
+        "r_deg": rppd("r_deg", "w_deg", "XMRDEG", "XSRDEG"),
+        "w_deg": rppd("r_deg", "w_deg", "XMRDEG", "XSRDEG"),
+        "width": WIRES,
+    },
+    "cml_buf_1": {
+        "nx_pair": nx("XQA1", "XQA2"),
+        "r_shift": rppd("r_shift", "w_shift", "XRS"),
+        "w_shift": rppd("r_shift", "w_shift", "XRS"),
+        **STACK,
+    },
 }
 
 

@@ -56,6 +56,7 @@ def measure(mode, path, environ):
             found.append(("divides", int(division.divides)))
             if not division.divides:
                 print(f"note: no division by 2 ({division.reason})", file=sys.stderr)
+        take("division_ratio", 1, lambda: waveform.frequency(t, clock, SETTLE) / waveform.frequency(t, out, SETTLE))
         take("swing_mv", 1e3, lambda: waveform.swing(t, out, SETTLE))
         take("rise_ps", 1e12, lambda: waveform.rise_time(t, out, SETTLE)[1])
         take("fall_ps", 1e12, lambda: waveform.fall_time(t, out, SETTLE)[1])

@@ -372,9 +372,9 @@ def ladder(self_oscillation):
     return [STUDY_CLOCK] + sorted(step for step in steps if step > STUDY_CLOCK * (1 + 1e-9))
 
 
-def highest_division(results):
-    """Highest clock of the ladder up to which every clock from the lowest divides, from (frequency,
-    divides) pairs.
+def full_swing_limit(results):
+    """Highest clock of the ladder up to which every clock from the lowest divides at full swing, from
+    (frequency, divides) pairs.
 
     None where the lowest does not divide; the flag says the top of the ladder divided, so the
     figure is a lower bound."""
@@ -531,7 +531,7 @@ def scaled(value, scale):
 
 def summary(design, corner, found, vdd, values, em_passes):
     clock, free = found["clock"], found["free"]
-    highest, bound = highest_division(found["ladder"])
+    full_swing, bound = full_swing_limit(found["ladder"])
     power = clock["current"] * vdd * 1e3
     self_oscillation = scaled(free["self"], 1e-9)
     return dict(point=design.name, corner=corner, nx_tail=values["nx_tail"], em=em_passes,
@@ -539,7 +539,7 @@ def summary(design, corner, found, vdd, values, em_passes):
                 swing_design=design.swing, divides=bool(clock["division"].divides),
                 swing=scaled(clock["swing"], 1e3), rise=scaled(clock["rise"], 1e12),
                 fall=scaled(clock["fall"], 1e12), notch=scaled(clock["notch"], 1e3), self=self_oscillation,
-                highest=scaled(highest, 1e-9), highest_bound=bound, power=power,
+                full_swing=scaled(full_swing, 1e-9), full_swing_bound=bound, power=power,
                 efficiency=None if self_oscillation is None else self_oscillation / power)
 
 
@@ -577,8 +577,11 @@ def feasible(rows, headroom, margins=HEADROOM_ROWS):
 
 
 def choose(table, headrooms, margins=HEADROOM_ROWS, corner="slow"):
-    """Drive _1, the feasible point with the best efficiency at the corner, and drive _2, the feasible
-    point with the highest self-oscillating frequency there if it is faster than _1."""
+    """Drive _1, the feasible point with the best efficiency at the corner, and the feasible point with
+    the highest self-oscillating frequency there if it is faster than _1.
+
+    The faster point is no drive of its own: a drive is a step in strength, and no point of the
+    study's axes reaches one."""
     by_point = {}
     for row in table:
         by_point.setdefault(row["point"], []).append(row)
@@ -591,8 +594,8 @@ def choose(table, headrooms, margins=HEADROOM_ROWS, corner="slow"):
     if not candidates:
         raise StudyError("no point keeps every limit")
     first = max(candidates, key=lambda name: (candidates[name]["efficiency"], name))
-    second = max(candidates, key=lambda name: (candidates[name]["self"], name))
-    return first, second if candidates[second]["self"] > candidates[first]["self"] else None
+    fastest = max(candidates, key=lambda name: (candidates[name]["self"], name))
+    return first, fastest if candidates[fastest]["self"] > candidates[first]["self"] else None
 
 
 # TABLES AND PLOTS
@@ -615,17 +618,17 @@ def axis_rows(axis, points, table, headrooms):
         for corner in CORNERS:
             row = next(row for row in table if row["point"] == design.name and row["corner"] == corner)
             headroom = headrooms[design.name]
-            highest = number(row["highest"], 1) + (" or more" if row["highest_bound"] else "")
+            full_swing = number(row["full_swing"], 1) + (" or more" if row["full_swing_bound"] else "")
             rows.append([f"{getattr(design, axis):g}", corner, "pass" if row["em"] else "fail",
                          number(row["i_tail"], 3), number(row["swing"], 0),
-                         number(row["rise"], 1), number(row["notch"], 1), number(row["self"], 1), highest,
+                         number(row["rise"], 1), number(row["notch"], 1), number(row["self"], 1), full_swing,
                          number(row["power"], 2), number(row["efficiency"], 2),
                          number(headroom.get("latch_on_vcb"), 1), number(headroom.get("latch_on_vce"), 1)])
     return rows
 
 
 HEADER = ["value", "corner", "EM", "I_TAIL (mA)", "swing (mV)", "rise (ps)", "notch (mV)", "self-oscillation (GHz)",
-          "highest division (GHz)", "power (mW)", "efficiency (GHz/mW)", "V_CB margin (mV)", "V_CE margin (mV)"]
+          "full-swing limit (GHz)", "power (mW)", "efficiency (GHz/mW)", "V_CB margin (mV)", "V_CE margin (mV)"]
 
 
 DRIVE_KEYS = ("i_tail", "r_deg", "r_load", "nx_tail", "nx_lower", "nx_track", "nx_latch")
@@ -644,13 +647,9 @@ def write_tables(path, axes, points, table, headrooms, chosen, sizes, command_li
         unit = f" ({UNITS[axis]})" if UNITS[axis] else ""
         lines += [f"{TITLES[axis][0].upper()}{TITLES[axis][1:]}{unit}", "~" * (len(TITLES[axis]) + len(unit)), ""]
         lines += rst_table(HEADER, axis_rows(axis, points, table, headrooms)) + [""]
-    first, second = chosen
-    lines += ["Chosen points", "~~~~~~~~~~~~~", ""]
-    rows = []
-    for drive, name in (("_1", first), ("_2", second)):
-        if name is None:
-            continue
-        rows.append([drive, name] + [f"{sizes[name][key]:g}" for key in DRIVE_KEYS])
+    first = chosen[0]
+    lines += ["Chosen point", "~~~~~~~~~~~~", ""]
+    rows = [["_1", first] + [f"{sizes[first][key]:g}" for key in DRIVE_KEYS]]
     lines += rst_table(["drive", "point", *DRIVE_KEYS], rows) + [""]
     differ = default_drive(sizes[first])
     if differ:
@@ -750,7 +749,7 @@ def main(argv=None):
     write_tables(args.doc / "tables.rst", axes, points, table, headrooms, chosen, sizes, command_line)
     for axis in axes:
         plot_axis(args.doc / f"{axis}.png", axis, points, table, command_line)
-    print(f"drive _1: {chosen[0]}, drive _2: {chosen[1]}")
+    print(f"drive _1: {chosen[0]}, fastest eligible point: {chosen[1]} (not a drive)")
     for key, value, default in default_drive(sizes[chosen[0]]):
         print(f"the default {key} of {CELL} is {default:g}, drive _1 has {value:g}")
     print(f"sizing study of {len(points)} points took {time.monotonic() - start:.0f} s on {args.cores} cores")

@@ -1,12 +1,16 @@
 import math
 
+import klayout.db as db
+
 from bottomrail import floorplan, row
-from bottomrail.cell import Parameter
+from bottomrail.cell import Context, Parameter
 from bottomrail.devices import ParameterError, rppd_body, snap
 from bottomrail.tail import LANDING, Tail, collector_landing, tail_wire_width
 from bottomrail.wiring import VIA_ENCLOSURE, VIA_SIZE, VIA_SPACE
 
 LARGE_ARRAY = 3               # rows and columns above which V1.b1 asks for a wider space
+LINK_WIDTH = 0.3              # base wires
+SIDE_JOG = 0.775              # from the outer end of a base strip to the feedback wire beside it
 
 
 def shared_parameters(lower, lower_pair, upper_pairs):
@@ -52,13 +56,17 @@ class Stack:
 
     The left device of each upper pair has its collector on the left load (output out_n), the
     right device on the right load (output out). The lower pair's left device feeds the first
-    upper pair, its right device the second."""
+    upper pair, its right device the second. The tail and the loads are named with the tag after
+    their X (XMQS, XMRL1 for tag M)."""
 
-    def __init__(self, context, p, upper, lower, out, out_n):
+    def __init__(self, context, p, upper, lower, out, out_n, tag="", framed=True, output_pins=True):
         self.context = context
         self.p = p
         self.out = out
         self.out_n = out_n
+        self.framed = framed            # False for a stack that shares the frame of a larger cell
+        self.output_pins = output_pins
+        self.pin_points = {}
         wiring, devices, cell = context.wiring, context.devices, context.cell
         first, second = upper
         self.first, self.second, self.lower = first, second, lower
@@ -98,7 +106,7 @@ class Stack:
         self.b2 = devices.npn(cell, second.right, p[second.nx], floorplan.npn_origin(x_b2, p[second.nx]), top_y)
         self.c1 = devices.npn(cell, lower.left, p[lower.nx], floorplan.npn_origin(x_c1, p[lower.nx]), bottom_y)
         self.c2 = devices.npn(cell, lower.right, p[lower.nx], floorplan.npn_origin(x_c2, p[lower.nx]), bottom_y)
-        self.tail = Tail(context, "XQS", "XRDEG", p["nx_tail"], p["r_deg"], p["w_deg"], p["i_tail"],
+        self.tail = Tail(context, f"X{tag}QS", f"X{tag}RDEG", p["nx_tail"], p["r_deg"], p["w_deg"], p["i_tail"],
                          x_tail, self.c2.bbox.right + floorplan.DEVICE_GAP)
 
         # LOADS
@@ -118,10 +126,8 @@ class Stack:
             if load_y < floorplan.TOP_ROW_Y + floorplan.NPN_BOTTOM + floorplan.RPPD_MARGIN_Y - 1e-6:
                 raise ParameterError(f"parameter r_load = {p['r_load']} ohm at w_load = {p['w_load']} um is too "
                                      f"long ({length} um) for the load column beside the upper pairs")
-        loads = {}
-        for name, x in (("XRL2", x_rl_n), ("XRL1", x_rl)):
-            loads[name] = devices.rppd(cell, name, p["r_load"], p["w_load"], x - p["w_load"] / 2, load_y)
-        self.load_n, self.load = loads["XRL2"], loads["XRL1"]
+        self.load_n = devices.rppd(cell, f"X{tag}RL2", p["r_load"], p["w_load"], x_rl_n - p["w_load"] / 2, load_y)
+        self.load = devices.rppd(cell, f"X{tag}RL1", p["r_load"], p["w_load"], x_rl - p["w_load"] / 2, load_y)
         self.riser_m1 = max(self.load_n["1"].width(), self.load_m1)
 
         width = floorplan.cell_width(max(x_rl + self.load_outline / 2, self.tail.right))
@@ -131,7 +137,8 @@ class Stack:
     def draw(self):
         wiring, p = self.context.wiring, self.p
         a1, a2, b1, b2, c1, c2 = self.a1, self.a2, self.b1, self.b2, self.c1, self.c2
-        self.frame.draw()
+        if self.framed:
+            self.frame.draw()
         self.tail.draw_wires()
 
         # LOAD HEADS TO VCC
@@ -180,13 +187,29 @@ class Stack:
             if pair.pins:
                 self.base_pin(pair.pins[0], left)
                 self.base_pin(pair.pins[1], right)
-        x = floorplan.nearest_track(a2["C"].center().x + 1.5, self.tracks)
-        self.frame.signal_pin(self.out, x, self.out_y)
-        x = floorplan.nearest_track(a1["C"].center().x, self.tracks)
-        wiring.via_at("Via1", x, self.out_n_y)
-        self.frame.signal_pin(self.out_n, x, self.out_n_y)
+        if self.output_pins:
+            x = floorplan.nearest_track(a2["C"].center().x + 1.5, self.tracks)
+            self.frame.signal_pin(self.out, x, self.out_y)
+            x = floorplan.nearest_track(a1["C"].center().x, self.tracks)
+            wiring.via_at("Via1", x, self.out_n_y)
+            self.frame.signal_pin(self.out_n, x, self.out_n_y)
 
         self.record_probes()
+
+    def cross_couple(self):
+        """Joins the bases of the second pair to the outputs, the left one to out and the right one to
+        out_n, which makes it the latch pair."""
+        wiring = self.context.wiring
+        left, right = self.b1["B"], self.b2["B"]
+
+        # OUT ON METAL2
+        drop_to_base(wiring, left, self.out_y)
+
+        # OUT_N ON METAL1
+        x_drop = right.right + SIDE_JOG
+        wiring.hwire("Metal1", self.b1["C"].right, x_drop + LINK_WIDTH / 2, self.out_n_y, self.load_m1)
+        wiring.vwire("Metal1", x_drop, right.bottom, self.out_n_y, LINK_WIDTH)
+        wiring.rect("Metal1", right.left, right.bottom, x_drop + LINK_WIDTH / 2, right.top)
 
     def load_foot_pad(self, foot):
         """Metal1 below the foot of the out load, deep enough for the Via1 rows of its current."""
@@ -285,3 +308,61 @@ class Stack:
         wiring.rect("Metal1", min(base.left, x - 0.2), y - 0.2, max(base.right, x + 0.2), base.top)
         wiring.via_at("Via1", x, y)
         self.frame.signal_pin(name, x, y - 0.2)
+        self.pin_points[name] = (x, y)
+
+
+def drop_to_base(wiring, base, y_top):
+    """A base strip joined by a Metal2 drop, SIDE_JOG beyond its left end, to a wire above it at
+    y_top. Returns the x of the drop."""
+    x_drop = base.left - SIDE_JOG
+    wiring.rect("Metal1", x_drop - 0.2, base.bottom - 0.6, base.right, base.top)
+    wiring.via_at("Via1", x_drop, base.bottom - 0.35)
+    wiring.vwire("Metal2", x_drop, base.bottom - 0.5, y_top, LINK_WIDTH)
+    return x_drop
+
+
+# PARTS
+
+class Part:
+    """A piece of a cell drawn in its own coordinates into a cell of its own, then flattened into
+    the cell under a transformation that may mirror it about a vertical line and shift it along the
+    row. Its shapes, devices, labels and EM probes move with it."""
+
+    def __init__(self, context, name):
+        self.parent = context
+        self.cell = context.layout.create_cell(f"{context.cell.name}${name}")
+        self.context = Context(context.layout, self.cell)
+        self.context.devices = context.devices
+        self.trans = None
+
+    def place(self, trans):
+        if trans.rot not in (db.DTrans.R0.rot, db.DTrans.M90.rot) or abs(trans.disp.y) > 1e-9:
+            raise ValueError(f"a part moves along the row, mirrored about a vertical line or not, not by {trans}")
+        layout = self.parent.layout
+        self.parent.cell.insert(db.DCellInstArray(self.cell.cell_index(), trans)).flatten(1)
+        layout.delete_cell(self.cell.cell_index())
+        self.trans = trans
+        for probe in self.context.probes:
+            self.parent.probes.append(moved_probe(probe, trans))
+
+    def box(self, box):
+        """A box of the part, such as a device terminal, where it lies in the cell."""
+        return box.transformed(self.trans)
+
+    def point(self, x, y):
+        return self.trans * db.DPoint(x, y)
+
+
+def moved_probe(probe, trans):
+    """An EM probe of a part as it lies after the part is placed under trans."""
+    probe = dict(probe)
+    if "box" in probe:
+        left, bottom, right, top = probe["box"]
+        box = db.DBox(left, bottom, right, top).transformed(trans)
+        probe["box"] = [round(value, 6) for value in (box.left, box.bottom, box.right, box.top)]
+    if "x" in probe:
+        point = trans * db.DPoint(probe["x"], probe.get("y", 0.0))
+        probe["x"] = round(point.x, 6)
+        if "y" in probe:
+            probe["y"] = round(point.y, 6)
+    return probe

@@ -23,8 +23,11 @@ class WaveformError(Exception):
 
 # WRDATA FILE
 
-def read_wrdata(path, names, min_points=MIN_POINTS):
-    """Time and {name: values} of an ngspice wrdata file holding a time column before each vector."""
+def read_wrdata(path, names, min_points=MIN_POINTS, keep_last=False):
+    """Time and {name: values} of an ngspice wrdata file holding a time column before each vector.
+
+    With keep_last, a time point written twice with other values (ngspice does so at some breakpoints,
+    the currents of the second row taken after the step) keeps its second row."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no wrdata file")
@@ -46,6 +49,9 @@ def read_wrdata(path, names, min_points=MIN_POINTS):
             raise WaveformError(f"{path}:{number}: time columns disagree")
         # ngspice writes some time points twice over; an exact repeat is dropped, any other step back fails.
         if rows and row == rows[-1][1]:
+            continue
+        if keep_last and rows and row[0] == rows[-1][1][0]:
+            rows[-1] = (number, row)
             continue
         if rows and row[0] <= rows[-1][1][0]:
             raise WaveformError(f"{path}:{number}: time {row[0]:g} s does not increase")

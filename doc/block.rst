@@ -49,7 +49,9 @@ routed is committed.
 Floorplan
 ---------
 
-The core is three rows of 189 sites (90.72 um by 50.4 um), with alternate rows flipped about X.
+The core is four rows of 189 sites (90.72 um by 67.2 um), with alternate rows flipped about X.
+A fourth row was added when ``cml_dff_1`` (136 sites) and two ``cml_buf_1`` joined the block, whose
+cells now fill 595 of the 756 sites.
 The core starts at (4.80, 5.04) um, on whole tracks, so the routing tracks, offset by half a pitch
 from the die origin, are offset by half a pitch from every cell origin. ``initialize_floorplan``
 would put the first row a whole row height above the die edge, so the floorplan step makes the
@@ -58,8 +60,9 @@ to Metal5 (design review R10). Signal routing uses Metal2 to Metal5.
 
 ``cml_bias`` is fixed at the start of the first row. IREF carries up to 1.15 mA, which a minimum
 wire (0.6 mA at 80 %) or a router's via (two cuts at most) cannot hold, so the block's IREF pin is
-itself the wire: 0.8 um of Metal2 on the x track under the cell's IREF pin, from the die's lower
-edge into that pin, with no via (1.28 mA at 80 %).
+itself the wire: Metal2 as tall as the cell's IREF pin (0.84 um, 1.34 mA at 80 %), from the die's
+left edge over the whole cell pin, with no via. It enters from the side because a wire from the
+lower edge would cross the VEE rail, whose Metal2 layer it would cut (design review B1).
 
 OpenROAD's global placer leaves eight cells of 45 to 68 sites piled in the middle of the core,
 which the legaliser cannot resolve. The place step therefore packs the rows first-fit, widest cell
@@ -75,16 +78,19 @@ the die edge after the cells.
      - Cells, left to right
    * - 0 (5.04 um)
      - R0
-     - XBIAS, XS2, XS1
+     - XBIAS, XDIV1
    * - 1 (21.84 um)
      - MX
-     - XM2, XM1
+     - XS2, XMUX
    * - 2 (38.64 um)
      - R0
-     - XMUX, XEF1, XEF2
+     - XM2, XEF1, XEF2
+   * - 3 (55.44 um)
+     - MX
+     - XLIM2, XLIM1
 
-Measured by ``signoff run signoff/demo.toml`` and ``make block`` at the landing that added the
-block:
+Measured by ``signoff run signoff/demo.toml`` and ``make block`` with the flip-flop and the buffers
+(the tree after f69fb24):
 
 .. list-table::
    :header-rows: 1
@@ -92,31 +98,38 @@ block:
    * - Figure
      - Value
    * - Die
-     - 100.32 um by 60.48 um, 6067.4 um2 (``bottomrail_demo.area_um2``)
+     - 100.32 um by 77.28 um, 7752.7 um2 (``bottomrail_demo.area_um2``)
    * - Core
-     - 90.72 um by 50.4 um, 4572.1 um2
+     - 90.72 um by 67.2 um, 6096.4 um2
    * - Cells
-     - 4072.3 um2, 89 % of the core
+     - 4798.1 um2, 79 % of the core
    * - Signal wiring
-     - 658 um on Metal2 to Metal4, 76 vias (``build/block/route.log``)
+     - 892 um on Metal2 to Metal4, 100 vias (``build/block/route.log``); 857 um and 89 vias for the
+       three-row block after the rail change of design review B1, 658 um and 76 vias before it
    * - Static current from VCC, IREF reference included
-     - 9.00 mA at tt, 8.25 mA at slow, 9.84 mA at fast (``supply_current``, with the sized
-       cells of doc/sizing.rst)
+     - 10.46 mA at tt, 9.60 mA at slow, 11.42 mA at fast (``supply_current``); 9.00, 8.25 and
+       9.84 mA for the three-row block
 
-The static current agrees with the sum of the cells' design currents: five tails (four latches
-and the multiplexer) at I_U = 0.7 mA draw 3.5 mA, the two followers 2 mA each, and the bias cell
-its IREF of 1.0 mA and the bleed and helper current of about 0.5 mA, 9.0 mA in all. The spec row
-``supply_current`` of ``signoff/demo.toml`` holds the extracted block to 15 % of that sum at tt,
+The static current agrees with the sum of the cells' design currents: seven tails (two latches,
+the two of the flip-flop, the two buffers and the multiplexer) at I_U = 0.7 mA draw 4.9 mA, the
+two followers 2 mA each, and the bias cell its IREF of 1.0 mA and the bleed and helper current of
+about 0.5 mA, 10.4 mA in all. The spec row
+``supply_current`` of ``signoff/demo.toml`` holds the extracted block to 15 % of that sum (8.84 to
+11.96 mA) at tt,
 slow and fast. Its limit covers the spread of I_U over the RES corners and catches a missing or
 doubled cell.
 
 Power grid
 ----------
 
-The grid follows the rail and strap rules of doc/row.rst. Metal1 rails of 2.4 um lie on every row
-edge over the cells' own rails. TopMetal1 straps, one VCC and one VEE every 12.0 um, run over the
-whole core and are the block's supply pins. Where a strap crosses a rail of its own supply, a via
-stack joins them.
+The grid follows the rail and strap rules of doc/row.rst. Every row edge carries a Metal1 rail of
+2.4 um over the cells' own rails and a Metal2 rail of 2.0 um over that, inside the band that the
+cells keep free of metal above Metal1. At 2.4 um the Metal2 rail left the router's wire on the
+first track above the band (its edge 1.37 um from the row edge) 0.165 um from the rail, short of
+the Metal2 space, where it reached the clock line of ``cml_dff_1``. pdngen joins the two layers by one Via1 array along the
+whole rail, 5 cuts across and one column per site. TopMetal1 straps, one VCC and one VEE every
+12.0 um, run over the whole core and are the block's supply pins. Where a strap crosses a rail of
+its own supply, a via stack joins it to the Metal2 rail.
 
 .. list-table::
    :header-rows: 1
@@ -124,19 +137,29 @@ stack joins them.
    * - Item
      - Value
    * - Rails
-     - Metal1, 2.4 um, on the four row edges (VEE at 5.04 and 38.64 um, VCC at 21.84 and 55.44 um)
+     - Metal1 of 2.4 um and Metal2 of 2.0 um, on the five row edges (VEE at 5.04, 38.64 and
+       72.24 um, VCC at 21.84 and 55.44 um)
+   * - Joining the rail layers
+     - one Via1 array of 5 by 189 cuts along each rail, 0.48 um pitch
    * - Straps
      - TopMetal1, 2.48 um wide, 1.64 um apart in each pair, 12.0 um pitch for each supply
    * - Strap centres
      - VCC at 5.80 + 12 k um, VEE at 9.92 + 12 k um (k = 0 to 7)
    * - Via stack on a rail
-     - 25 cuts (5 by 5) of each of Via1 to Via4, 4 cuts (2 by 2) of TopVia1
+     - 25 cuts (5 by 5) of each of Via2 to Via4, 4 cuts (2 by 2) of TopVia1
    * - Farthest row end from a strap
      - 5.72 um (VCC, right end), under the 6 um of design review C6
 
 The straps are 2.48 um wide, not the 1.64 um first planned, because a 1.64 um strap holds only one
 column of TopVia1 (2 cuts over a rail, 2.24 mA at 80 %). A stack can collect 3.84 mA from both
 sides of a shared rail (design review C7), and four cuts hold 4.48 mA.
+
+The Metal2 rail was added for design review B1. A Metal1 rail alone carries the whole pile-up of
+the entries near a strap, up to 3.6 mA against its 1.92 mA where followers and bias cells face each
+other across a shared rail. Beside Metal2 it carries 34 to 54 % of the flow, by the ratio of the
+two sheets, but next to an entry it still carries most of that entry's current until the Via1
+columns hand it up. Metal2 blocks vertical signal wires across the row edges, so the router
+crosses the rows on Metal4.
 
 VB is a signal net of the netlist. Abutted cells share their VB line, and the router joins the VB
 pins of every cell across the rows.
@@ -147,20 +170,33 @@ EM of the grid
 ``make block-em`` runs ``python3 -m bottomrail.block_em`` on the routed DEF. It places every cell's
 rail entries (the EM probes of its generator, at the worst corner, doc/row.rst) on the rail of
 their net by the cell's position and orientation, and adds the entries of both rows on a shared
-rail. Each rail is solved as a resistor network: Metal1 segments between its entries and its feed
-points (the complete via stacks of its own supply), and each stack a resistor of its cuts to an
-ideal strap. The resistances are those of the SG13G2 process specification (Sections 2.13 and
-2.14) in three solves: typical, maximum at 105 C, and maximum Metal1 at 105 C with typical vias,
-because the share of each stack follows the ratio of stack to rail resistance. Every figure is
-the largest of the three. The check holds every point of each rail to 1.92 mA, every via level
-of each stack to its current, and each strap to the sum of its stacks, and it requires a feed
-point within 6 um of every rail end. It also computes the VEE drop from the bias cell's R_DEG foot
-to every tail's R_DEG foot and holds it to the 5 mV of the row template. The straps are taken as
-ideal, and both loads of a latch are counted at the full tail current, which overstates the load
-side.
+rail. Each rail is solved as a resistor network: Metal1 and Metal2 segments between the Via1
+columns and feed points, each column a resistor of its cuts between the layers, the entries on
+Metal1, and each feed point (the complete via stack of its own supply) a resistor of its cuts from
+Metal2 to an ideal strap. The resistances are those of the SG13G2 process specification (Sections
+2.13 and 2.14). The model is solved once per rail for a unit current into every Metal1 node, and an
+entry between two nodes is shared by them in proportion to distance, which is exact for a chain of
+resistors.
 
-The smallest margins of the routed block (``make block-em`` with the sized cells of
-doc/sizing.rst):
+The share of each stack follows the ratio of stack to rail resistance, and the share of each layer
+the ratio of the two sheets, so we solve five sets of values and take the largest figure of all:
+
+- typical metal and vias;
+- maximum at 105 C, the Metal1 coefficient applied to the vias as well;
+- maximum metal at 105 C with typical vias;
+- typical Metal1 with maximum Metal2 at 105 C, typical vias;
+- maximum Metal1 at 105 C with typical Metal2 and vias.
+
+The check holds every segment of each layer to its current (1.92 mA for Metal1 and 3.84 mA for
+Metal2 at 2.0 um), every Via1 column and every via level of each stack to its cuts, and each strap
+to the sum of its stacks. It requires a feed point within 6 um of every rail end, and it computes
+the VEE drop from the bias cell's R_DEG foot to every tail's R_DEG foot and holds it to the 5 mV of
+the row template. The straps are taken as ideal, and both loads of a latch are counted at the full
+tail current, which overstates the load side. A block whose rails are Metal1 alone is solved at the
+first three sets only.
+
+The smallest margins of the routed block (``make block-em`` on the four-row block with the
+flip-flop and the buffers, the tree after f69fb24):
 
 .. list-table::
    :header-rows: 1
@@ -168,28 +204,92 @@ doc/sizing.rst):
    * - Item
      - Figure
      - Limit
-   * - VEE rail at y = 38.64 um, x = 67.65 to 69.92 um
-     - 1.527 mA
+   * - Metal1 of the VCC rail at y = 55.44 um, x = 44.40 to 44.64 um
+     - 1.521 mA
      - 1.92 mA
-   * - VCC rail at y = 21.84 um, x = 38.67 to 41.80 um
-     - 1.333 mA
-     - 1.92 mA
+   * - Metal2 of the VCC rail at y = 55.44 um, x = 41.80 to 42.00 um
+     - 1.434 mA
+     - 3.20 mA
+   * - Via1 column of the VEE rail at y = 38.64 um, x = 65.52 um
+     - 0.123 mA
+     - 1.60 mA
    * - VCC row ends at x = 95.52 um
      - 5.72 um to the last strap
      - 6 um
-   * - VEE drop from XBIAS to the first pull-down of XEF1, maximum at 105 C
-     - 2.45 mV
+   * - VEE drop from XBIAS to the tail of XMUX, maximum at 105 C
+     - 2.90 mV
      - 5 mV
 
-At the first sizes (1 mA tails) the same margins were 1.676 mA, 1.633 mA and 3.03 mV. A second,
-dense solve of that network outside the project reproduced every rail maximum and drop, and
-with the straps as TopMetal1 resistors fed from one end its largest drop rose to 3.41 mV.
+The three-row block before the flip-flop and the buffers gave 1.071 mA on Metal1 and 2.05 mV with
+the 2.4 um Metal2 rail, 1.527 mA and 2.45 mV on Metal1 rails alone, and at the first sizes (1 mA
+tails) 1.676 mA and 3.03 mV. A second, dense solve of that Metal1 network outside the project
+reproduced every rail maximum and drop, and with the straps as TopMetal1 resistors fed from one end
+its largest drop rose to 3.41 mV.
 
 The tests of ``tests/test_block_em.py`` hold the case of design review C1: two ``cml_bias`` cells
 facing each other across a shared VEE rail, with straps 12 um apart, which must fail the rail
-limit. An earlier four-row placement of this block failed the first model, with two latches facing
-across a VEE rail, so the grid holds placement by placement and not for every ordering (design
-review B1). The VB drop is not computed yet (design review C8).
+limit. The VB drop is not computed yet (design review C8).
+
+Worst orderings
+---------------
+
+A placement that passes says nothing of the next one, so ``make block-orders`` runs the same check
+on a fixed list of the worst orderings of every row cell on the block's own rows and grid, and on
+the placed block. The list comes from the entry currents in the cells' EM probes:
+
+- for each rail, every cell once, by its largest entry on that rail, greatest first, each mirrored
+  so that the largest entries of a pair face each other, placed from the row's start, and the same
+  row mirrored and placed up to the row's end;
+- every pair of cells, the one with the greater entry first, repeated along the row, once as it is
+  and once with the second cell mirrored, which between them put every side of one cell against
+  every side of the other.
+
+Every row holds the same cells at the same places, so both rows on a shared rail put their entries
+at the same x. Each pattern is placed at each of the 25 site offsets of one strap pitch. Cells that
+do not fit in a row are left out. Cells with the same width and entries are taken once. A cell that
+has no probes yet is stood in for by cells that do: ``cml_dff_1`` by two ``cml_latch_1`` side by
+side, ``cml_buf_1`` by ``cml_mux2_1``. The VEE drop is checked on the placed block only, because it
+depends on where the bias cell sits, and the floorplan fixes that.
+
+The list is conservative in one respect: a pattern with ``cml_bias`` puts a bias cell in every
+row, and the block holds one. The figures below are from ``make block-orders`` with the probes of
+all six row cells, 34 patterns and 851 placements each, on the three-row block with a 2.4 um Metal2
+rail, and the last row on the four-row block as drawn now:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Grid
+     - Worst rail current
+     - Limit
+     - Placements that fail
+   * - Metal1 rails of 2.4 um alone, as before design review B1
+     - 3.596 mA (``cml_ef_1 | cml_bias``, VEE)
+     - 1.92 mA
+     - 753
+   * - Metal1 and Metal2 rails of 2.4 um, three rows
+     - 2.281 mA (VEE descending, mirrored)
+     - 1.92 mA
+     - 273
+   * - Metal1 rails of 3.6 um and Metal2 rails of 2.4 um
+     - 2.465 mA (VEE descending, mirrored)
+     - 2.88 mA
+     - 0
+   * - Metal1 rails of 2.4 um and Metal2 rails of 2.0 um, four rows, as drawn now
+     - 2.390 mA (VEE descending, mirrored)
+     - 1.92 mA
+     - 360
+
+The first row is the same run on the routed DEF of the same placement before the change, and the
+last on the routed DEF with its Metal1 followpins set to 3.6 um. Every failing placement of the
+grid as drawn fails on Metal1 of a shared rail, beside a pile-up of follower entries (1.15 and
+1.3 mA each, doubled by the other row) or of bias cells in both rows. No rail drawn by the block
+alone holds it. A scratch solve outside the project, with an upper rail and stacks of no
+resistance, still put 1.86 mA on Metal1 beside two pairs of facing follower feet at maximum
+resistance and 105 C, because the current must cross the Via1 columns first. The grid as drawn
+therefore leaves design review B1 open, and the cells' Metal1 rail must widen.
+``tests/test_block_em.py`` keeps the old grid as a case that must fail, the grid as drawn as an
+expected failure, and the 3.6 um rail as a case that must pass.
 
 Checks of the block
 -------------------
@@ -199,23 +299,28 @@ Checks of the block
 
    * - Check
      - Run
-     - Result at the landing that added the block
+     - Result with the flip-flop and the buffers (four rows); before them
    * - Routed check: every row cell used as now drawn, DRC and LVS of the merged GDS
      - ``signoff run signoff/cells.toml`` (routed)
-     - pass, 72 devices match, no DRC violation
+     - pass, 86 devices match, no DRC violation; 72 devices before
    * - DRC, LVS against the schematic from the Verilog, extraction, static supply current
      - ``signoff run signoff/demo.toml``
-     - pass, 72 devices and 9 ports match
+     - pass, 86 devices and 9 ports match, 9.60 to 11.42 mA; 72 devices, 8.25 to 9.84 mA before
    * - Levels and pairs of every input
      - ``make block-levels``
-     - pass, 8 instances, 13 input pairs
+     - pass, 9 instances, 13 input pairs; 8 instances before
    * - EM of the power grid
      - ``make block-em``
-     - pass, 4 rails and 16 straps
+     - pass, 5 rails and 16 straps; 4 rails before
+   * - EM of the worst orderings on the block's grid
+     - ``make block-orders``, not part of ``make test``
+     - fails, 360 of 851 placements (above); 273 with the three-row block and a 2.4 um Metal2
+       rail
    * - The kit's KLayout LVS (``run_lvs.py``), not part of CI
      - run once on ``build/block/6_final.gds``, outside CI
      - fails, as it does on ``cml_latch_1`` alone, because it extracts the ptap1 strips as one
        ptap1 device (design review C4)
 
-The flow takes 117 s on two cores (``taskset -c 0,1 make block``, 195 s of CPU), most of it in
+The flow takes 105 s on two cores with the flip-flop and the buffers (``taskset -c 6,7 make block``,
+188 s of CPU; 117 s and 195 s before them), most of it in
 the detailed router's pin access (doc/ci_budget.rst).

@@ -21,7 +21,7 @@ supply VCC carries the cell's own current only.
   together, and a ramp that is ``s`` long from 10 to 90 % is ``s / 0.8`` long in all.
 * Each output pin is loaded by its own capacitor to VEE of the table's load, so a pair carries twice
   the load.
-* Gear integration with ``reltol = 1e-4`` and a largest step of 0.5 ps, one thread per ngspice
+* Gear integration with ``reltol = 1e-4`` and a largest step of 1 ps, one thread per ngspice
   process and one folder per job under ``build/char/<corner>/<cell>/``.
 
 Thresholds
@@ -60,9 +60,15 @@ the output follows the related pin. A non-unate arc (the select of ``cml_mux2_1`
   D change, so Q moves when CLK opens the latch;
 * setup and hold of D against the falling edge of CLK (``setup_falling``, ``hold_falling``).
 
-Setup and hold are found in rounds. Each round runs nine offsets of the data edge against the clock
+``cml_dff_1`` has one delay arc, CLK to Q on the rising edge, measured after the flip-flop has
+taken the old data on an earlier rising edge and seen D change with CLK low. Its setup and hold are
+taken against the rising edge of CLK (``setup_rising``, ``hold_rising``), with Q holding the old
+data before the edge, so for setup Q must take the new data and for hold it must stand.
+
+Setup and hold are found in rounds. Each round runs seven offsets of the data edge against the clock
 edge (50 % to 50 %) across the current bracket in one ngspice process, and keeps the two around the
-change. Three rounds narrow 120 ps to 0.23 ps, and the table takes the passing end. For setup the
+change. Three rounds narrow 60 ps to 0.28 ps, and the table takes the passing end. A change outside
+the first bracket stops the characterisation. For setup the
 latch tracks the old data and must hold the new data with at least half the swing once CLK has
 fallen. For hold it must keep the data it tracked while D moves away, and neither output may move by
 half its swing at any time, because a glitch of that size upsets the next stage.
@@ -83,12 +89,24 @@ Power and capacitance
   runs. VB and IREF are bias pins; their capacitance is Im(Y) / omega at 1 GHz from an AC run with
   the cell biased.
 
+Gain
+----
+
+The differential gain of ``cml_buf_1`` is taken at its input crossing, both inputs 150 mV below
+VCC (the lines of ``cml_term50``), from an AC run at 1 GHz with 4 fF on each output. At 1 GHz the
+HBT model's self-heating no longer follows the signal (at 1 MHz the gain is 5 to 6 % lower), and the
+output pole is still far away. ``--check-figures`` compares it at tt with R_C / (V_T / I_C + R_E),
+with I_C half the tail current and R_E the model card's emitter resistance of one emitter. The
+level-shift resistor carries the tail current to both emitters and does not degenerate the
+differential gain.
+
 Maximum rate
 ------------
 
 A 1010 pattern with 5 ps edges drives the data pin of the cell (A of ``cml_ef_1``, D of
-``cml_latch_1`` with CLK high, D0 of ``cml_mux2_1`` with S low) at 10 to 140 Gbit/s, with 4 fF on
-each output. The maximum rate is the rate, interpolated on that ladder, at which the output swing
+``cml_latch_1`` with CLK high, D0 of ``cml_mux2_1`` with S low, A of ``cml_buf_1``) at 10 to
+140 Gbit/s, with 4 fF on each output. ``cml_dff_1`` is clocked once a bit, half a bit after each data
+edge, up to the rate at which a clock half period still holds a whole edge (70 Gbit/s). The maximum rate is the rate, interpolated on that ladder, at which the output swing
 falls to 80 % of the static swing. ``cml_ef_1`` keeps its swing up to the top of the ladder, where
 the pattern's own edges fill most of a bit, so its datasheet gives the top of the ladder as a
 bound. ``python3 -m bottomrail.datasheet --check-figures`` compares the rate once with a hand value

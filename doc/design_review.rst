@@ -24,7 +24,8 @@ First review of the plan
      - A diode-connected npn13G2 between IREF and the reference collector, another in the
        helper's collector, and a bleed from VB. Drawn in ``cml_bias`` (XQD1, XQD2, XRBLEED).
      - The headroom bench, ``signoff/headroom.toml`` (rows ``bias_on_vce`` and
-       ``bias_on_vcb``), on the extracted cell at every corner, temperature and supply
+       ``bias_on_vcb``), on the extracted cell on a reduced grid of corners, temperatures and
+       supplies that a full-grid run shows to hold every row's least (doc/headroom.rst)
        (doc/headroom.rst).
    * - R2
      - The demonstrator fed L1 outputs into L2 inputs (first divider into the second divider's
@@ -59,7 +60,8 @@ First review of the plan
      - A level-shift resistor ratioed to R_DEG, with V_S + I*R_DEG in 0.96 to 1.09 V. See also
        case 2 of the second review.
      - The headroom bench on the extracted ``cml_ef_1`` (rows ``ef_on_vce`` and
-       ``ef_on_vcb``) over every HBT and RES corner, both temperatures and supplies.
+       ``ef_on_vcb``) over every HBT and RES corner, both temperatures and supplies, in the
+       full-grid run that shows the bench's reduced grid safe (doc/headroom.rst).
    * - R6
      - The tail's V_CE at 3.15 V and high temperature closed by 0 to 55 mV, bcs was never run,
        and self-heating took the junction past the model's 125 C at a 125 C ambient.
@@ -68,8 +70,9 @@ First review of the plan
        headroom rows at bcs, ambient to 105 C.
        Both cells are drawn with 235 ohm at 1 mA, inside the window, because of finding C2
        below.
-     - The headroom bench at every HBT corner, bcs included, and doc/headroom.rst, which
-       restates the hand table with self-heated V_BE from the run.
+     - The headroom bench at every HBT corner, bcs included, in its full-grid run, and on the
+       reduced grid that run shows safe in CI, and doc/headroom.rst, which restates the hand table
+       with self-heated V_BE from the run.
    * - R7
      - With the upset study and the demonstrator benches, CI would end at 65 to 74 minutes on
        two cores.
@@ -134,8 +137,8 @@ build/review --study N``). All three held for the plan.
        V_REF / 5 = 235 mV at every resistor corner. Study 2 gives 236.5, 236.4 and 236.4 mV.
        The definition is in cells/cml_bias/datasheet.rst and in the bias fixture of
        ``signoff/cells.toml``.
-     - Study 2, and the headroom bench, whose corners hold every RES corner with every HBT
-       corner.
+     - Study 2, and the headroom bench, whose full grid holds every RES corner with every HBT
+       corner (its CI grid keeps the corners that hold each row's least).
    * - 2
      - The window of V_S + I*R_DEG for the ``cml_ef_1`` pull-down assumes L1 inputs. Driven from
        the pads (VCC - 0.35 V to VCC + 0.05 V), no level shift keeps separate pull-downs inside
@@ -484,11 +487,15 @@ rerun from it. Its resistances are those of the SG13G2 process specification, Se
        the same eight cells, 1891 fail the EM model. The first-fit packing that the place step
        starts from fails at 2.33 mA before ``improve_placement`` moves it.
      - high
-     - A rail that holds the worst pile-up of entries: a Metal2 rail over the Metal1 one in the
-       keep-out band, or a wider rail. The Metal2 rail was tried and pdngen refused it
-       (``Unable to repair all channels``), since the IREF pin crosses the VEE rail on Metal2.
-     - Open, pending as review:B1. ``make block-em`` fails any placement that exceeds a limit,
-       so a new cell cannot join the block unnoticed.
+     - A Metal2 rail of 2.0 um over every Metal1 rail, joined by a Via1 array along it, with
+       IREF entering on Metal2 from the die's side so that it crosses no rail. It holds the
+       placed block with the flip-flop and buffers, but not every ordering: the cells' Metal1
+       rail must still widen (3.6 um under a Metal2 rail holds every ordering at 0.86 of its
+       limit). A Metal2 rail of 2.4 um left the router's wire to the flip-flop's clock line short
+       of the Metal2 space, so it is 2.0 um wide.
+     - Open, pending as review:B1. ``make block-em`` passes the placed block; ``make
+       block-orders`` and ``tests/test_block_em.py`` run the block EM model on the worst
+       orderings of every row cell, and fail until the cells' rail widens.
    * - B2
      - The EM model split each entry between its two nearest stacks as if the stacks had no
        resistance. A stack is about 2 ohm (4.2 ohm at maximum and 105 C) against 0.55 ohm for
@@ -518,8 +525,9 @@ rerun from it. Its resistances are those of the SG13G2 process specification, Se
        pin moved by one track would leave a 0.2 um wire to carry 1.15 mA, and DRC, LVS and the
        EM checks would still pass.
      - medium
-     - The floorplan step takes the wire's position from the cell's LEF pin and ends it in a
-       joint that covers the whole pin and 0.9 um below it, so the router has nothing to add.
+     - The floorplan step takes the wire's position from the cell's LEF pin and brings IREF in
+       on Metal2 from the die's left edge, over the whole pin, so the router has nothing to add
+       and no rail is crossed.
      - The routed check and ``signoff/demo.toml`` pass on the new joint, and the routed DEF has
        no router wire on IREF. A check of signal-net widths against their currents is pending
        as review:S6.

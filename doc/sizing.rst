@@ -78,18 +78,22 @@ All figures are of Q - Q_N after the 1 ns of settling (``bottomrail/waveform.py`
    * - divides
      - the output runs at half the clock within 1 % and swings at least 200 mV peak to peak, so
        that it switches a following pair fully
-   * - highest division
+   * - full-swing limit
      - the highest clock of a ladder (the study clock, then 0.3 to 2.0 times the
        self-oscillating frequency in steps of 0.1, on a 0.1 GHz grid) up to which every clock
        of the ladder divides
+   * - division limit
+     - the highest clock of the same ladder up to which the output of every clock runs at half
+       the clock within 1 %, whatever its swing (see Division limit; not a figure of the study)
    * - power
      - the mean current of the two divider latches from VCC times VCC; bias, follower and load
        latch are left out
    * - efficiency
      - self-oscillating frequency over power (GHz/mW)
 
-At a swing of 200 mV the highest division lies at 0.9 to 1.0 times the self-oscillating
-frequency, at 150 mV at 0.6 times (tt), and at 250 and 300 mV above it.
+At a swing of 200 mV the full-swing limit lies at 0.9 to 1.0 times the self-oscillating
+frequency, at 150 mV at 0.6 times (tt), and at 250 and 300 mV above it. Past the full-swing
+limit the divider still divides, at a smaller swing, up to its division limit.
 
 Axes
 ----
@@ -170,18 +174,21 @@ margins come from the latch bench of ``signoff/headroom.toml`` run on that point
 all 72 conditions (nine HBT and RES corners, -40 and 105 C, 2.85 and 3.15 V, both ends of
 V_REF), without the mismatch samples.
 
-Drive ``_1`` is the eligible point with the best efficiency at the slow corner, and drive ``_2``
-the eligible point with the highest self-oscillating frequency there, if it is faster than
-``_1``.
+Drive ``_1`` is the eligible point with the best efficiency at the slow corner. The study also
+reports the eligible point with the highest self-oscillating frequency there, if it is faster
+than ``_1``. That point is not a drive. A drive is a step in strength, about twice the tail
+current of the one below, and no point of the axes is one.
 
 Results
 -------
 
-``make sizing`` wrote the tables and the plots below, at the sizes of this page. Each
-row is one point at one corner. The V_CB and V_CE margins are the smallest of the latch bench of
-the headroom configuration over its 72 conditions, so they are the same at both corners. A dash
-is a figure that does not exist (no self-oscillation) or could not be measured (one headroom
-condition of the 250 mV point whose operating point did not converge, which refuses the point).
+``make sizing`` wrote the tables and the plots below, at the sizes of this page. The tables were
+since edited by hand to what the generator now writes from the same data (the full-swing limit's
+heading, and the chosen point without the 0.72 mA point), and their numbers are that run's. Each row
+is one point at one corner. The V_CB and V_CE margins are the smallest of the latch bench of the
+headroom configuration over its 72 conditions, so they are the same at both corners. A dash is a
+figure that does not exist (no self-oscillation) or could not be measured (one headroom condition of
+the 250 mV point whose operating point did not converge, which refuses the point).
 
 .. include:: sizing/tables.rst
 
@@ -227,11 +234,11 @@ What the axes show, against the paper's Figures 4 to 6:
   notch, as in the paper's Figure 6b.
 
 Drive ``_1`` is the base point, 0.7 mA and 200 mV with Nx = 1 throughout: 6.68 GHz/mW at slow, the
-best of the eligible points. Drive ``_2`` is 0.72 mA, the only faster eligible point (26.0 against
-25.5 GHz at slow). Everything under 0.7 mA is more efficient but misses the rise limit, and the
-current axis stops at 0.72 mA for EM. The choice keeps +61.1 mV on the tail's V_CB at the
-crossing and +43.9 mV on its V_CE over every condition of the headroom bench, against the 35 mV
-that the window asks.
+best of the eligible points. The only faster eligible point is 0.72 mA, 2 % faster at slow (26.0
+against 25.5 GHz), which is no step in strength and so no drive. Everything under 0.7 mA is more
+efficient but misses the rise limit, and the current axis stops at 0.72 mA for EM. The choice
+keeps +61.1 mV on the tail's V_CB at the crossing and +43.9 mV on its V_CE over every condition
+of the headroom bench, against the 35 mV that the window asks.
 
 Re-sized cells
 --------------
@@ -312,10 +319,10 @@ load bars and the R_DEG bars), and the generator ranges are narrowed so that eve
 passes the EM check with no open row: ``i_tail`` up to 0.9 mA, ``w_load`` from 1.32 um and
 ``w_deg`` from 1.66 um (doc/row.rst). ``nx_latch`` now runs from 1 to 10 as the other pairs do.
 
-Drive ``_2`` (0.72 mA, ``i_tail`` 0.9 mA, ``r_deg`` 330.5 ohm, ``r_load`` 277.8 ohm) is only 2 %
-faster than ``_1``. A faster drive needs an Nx = 2 tail source and ``i_tail`` above 0.9 mA, which
-the present ``i_tail`` range does not take; drives stay in ``plan:drives`` of
-``signoff/pending``.
+The 0.72 mA point (``i_tail`` 0.9 mA, ``r_deg`` 330.5 ohm, ``r_load`` 277.8 ohm) is only 2 %
+faster than ``_1``, so it is no drive. The next drive, at about twice the tail current, needs
+an Nx = 2 tail source and ``i_tail`` above 0.9 mA, which the present ``i_tail`` range does
+not take. Drives stay in ``plan:drives`` of ``signoff/pending``.
 
 Spec rows
 ---------
@@ -356,13 +363,150 @@ reach.
      - 5.5 mV
    * - ``divider_self_oscillation``
      - at least 24 GHz
-     - the highest division runs at about 0.9 times the self-oscillating frequency, so it
+     - the full-swing limit runs at about 0.9 times the self-oscillating frequency, so it
        stays over 20 GHz, twice the study clock
      - 32.3 GHz
      - 25.5 GHz
 
 The figures are those of the final ``signoff run signoff/cells.toml`` on the sized cells, and
 they equal the study's base point to the digits shown.
+
+Division limit
+--------------
+
+The full-swing limit is where the divided output falls below 200 mV peak to peak, not where
+division stops. Past it the divider still divides at a smaller swing, so we also give the
+division limit, which takes the frequency ratio alone. ``bottomrail/sizing_spec.py`` prints it as
+``division_ratio``, the clock frequency over the output frequency of Q - Q_N, beside ``divides``.
+A clock divides by the ratio when the output runs at half the clock within 1 %.
+
+The ladders ran on the spec rows' bench of the latch pair and on the same bench of one
+``cml_dff_1`` (see The flip-flop), one corner at a time, with the study's ladder on each
+divider's own self-oscillating frequency. There were four runs, one for each divider and corner,
+of this form::
+
+   signoff sim sizing.toml divider_clock --corner tt -j 2 --at fclk=10.0G,12.9G,...,64.6G
+   signoff sim sizing.toml dff_divider_clock --corner slow -j 2 --at fclk=10.0G,12.1G,...,48.5G
+
+``sizing.toml`` is a scratch configuration (``probe_sizing``) that holds the cells of
+``signoff/cells.toml`` with ``cml_dff_1`` and ``cml_buf_1``, on their extracted netlists, and the
+benches ``divider_clock``, ``divider_free``, ``dff_divider_clock``, ``dff_divider_free`` and
+``limiter``. Every run in this section and the two below is of the working tree on top of commit
+f69fb24. The ladders stand on the self-oscillating frequencies of the runs in The flip-flop:
+32.319 and 25.462 GHz for the latch pair, and 30.536 and 24.265 GHz for the flip-flop, at tt and
+slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Divider
+     - Corner
+     - Full-swing limit
+     - Division limit
+   * - latch pair
+     - tt
+     - 29.1 GHz (0.9 times)
+     - 54.9 GHz (1.7 times)
+   * - latch pair
+     - slow
+     - 22.9 GHz (0.9 times)
+     - 25.5 GHz (1.0 times), 40.7 GHz if the 28.0 GHz step divides
+   * - flip-flop
+     - tt
+     - 30.5 GHz (1.0 times)
+     - 51.9 GHz (1.7 times)
+   * - flip-flop
+     - slow
+     - 24.3 GHz (1.0 times)
+     - 38.8 GHz (1.6 times)
+
+Every clock of the four ladders below 1.0 times the self-oscillating frequency divides at full
+swing. The latch pair's full-swing limits on this bench equal the study's. The flip-flop's ladder
+stands on its own, lower self-oscillating frequency, so its steps fall on other clocks. Linear
+between the steps, the swing falls through 200 mV at 32.0 GHz for both dividers at tt, and at
+25.0 GHz (latch pair) and 24.8 GHz (flip-flop) at slow, so the flip-flop's higher full-swing
+limit at tt comes from where its steps fall. From 1.0 to 2.0 times the self-oscillating
+frequency the ladders gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Times
+     - Latch pair, tt
+     - Latch pair, slow
+     - Flip-flop, tt
+     - Flip-flop, slow
+   * - 1.0
+     - 32.3 GHz: 2.0000, 198.3 mV
+     - 25.5 GHz: 2.0000, 196.1 mV
+     - 30.5 GHz: 2.0000, 207.9 mV
+     - 24.3 GHz: 2.0000, 203.7 mV
+   * - 1.1
+     - 35.6 GHz: 2.0000, 182.9 mV
+     - 28.0 GHz: no result
+     - 33.6 GHz: 2.0000, 191.4 mV
+     - 26.7 GHz: 2.0000, 186.2 mV
+   * - 1.2
+     - 38.8 GHz: 2.0000, 168.9 mV
+     - 30.6 GHz: 2.0000, 162.6 mV
+     - 36.6 GHz: 2.0000, 177.1 mV
+     - 29.1 GHz: 2.0000, 169.1 mV
+   * - 1.3
+     - 42.0 GHz: 2.0000, 155.3 mV
+     - 33.1 GHz: 2.0000, 145.2 mV
+     - 39.7 GHz: 2.0000, 163.2 mV
+     - 31.5 GHz: 2.0000, 150.4 mV
+   * - 1.4
+     - 45.2 GHz: 2.0000, 141.1 mV
+     - 35.6 GHz: 2.0000, 125.4 mV
+     - 42.8 GHz: 2.0000, 148.3 mV
+     - 34.0 GHz: 2.0000, 129.6 mV
+   * - 1.5
+     - 48.5 GHz: 2.0000, 126.5 mV
+     - 38.2 GHz: 2.0000, 98.9 mV
+     - 45.8 GHz: 2.0000, 131.9 mV
+     - 36.4 GHz: 2.0000, 103.8 mV
+   * - 1.6
+     - 51.7 GHz: 2.0000, 110.0 mV
+     - 40.7 GHz: 1.9998, 58.0 mV
+     - 48.9 GHz: 2.0000, 116.0 mV
+     - 38.8 GHz: 1.9999, 63.7 mV
+   * - 1.7
+     - 54.9 GHz: 2.0000, 89.2 mV
+     - 43.3 GHz: 2.6773, 42.8 mV
+     - 51.9 GHz: 2.0000, 95.5 mV
+     - 41.3 GHz: 2.6152, 43.5 mV
+   * - 1.8
+     - 58.2 GHz: 2.8511, 69.0 mV
+     - 45.8 GHz: 2.9771, 56.1 mV
+     - 55.0 GHz: 2.2020, 71.0 mV
+     - 43.7 GHz: 2.9739, 51.7 mV
+   * - 1.9
+     - 61.4 GHz: 3.1343, 81.8 mV
+     - 48.4 GHz: 3.1775, 53.4 mV
+     - 58.0 GHz: 3.1295, 84.3 mV
+     - 46.1 GHz: 3.2720, 55.0 mV
+   * - 2.0
+     - 64.6 GHz: 3.3532, 87.0 mV
+     - 50.9 GHz: 3.4881, 57.2 mV
+     - 61.1 GHz: 3.3223, 90.1 mV
+     - 48.5 GHz: 3.4130, 56.4 mV
+
+Each entry is the clock, ``division_ratio`` and ``swing_mv``. At 55.0 GHz the flip-flop's
+post script failed on the edges and the notch, whose thresholds the 71 mV output does not pass,
+after printing the ratio and the swing. The limit does not rest on that step.
+
+At slow, the latch pair's 28.0 GHz step stopped in ngspice with a time step too small at the
+last time point of its window (1.857 ns), and stopped the same way with ``reltol=1e-4`` among the
+configuration's ngspice options. That step has no result, so the division limit there is
+25.5 GHz. The clocks of 27.9 and 28.1 GHz, off the
+ladder, divide at a ratio of 2.0000 (180.5 and 179.1 mV), and every step from 30.6 to 40.7 GHz
+divides by the ratio, so the limit is 40.7 GHz if the 28.0 GHz step runs and divides.
+
+The datasheets' maximum rate is neither limit. It is a data rate of the cell's data arc from
+``make lib``: a 1010 pattern on D with 5 ps edges and 4 fF on each output, at the rate where Q
+keeps 80 % of its static swing (Characterisation, section Maximum rate). The two limits above
+are clock frequencies of a divide-by-2.
 
 Checks of the figures
 ---------------------
@@ -405,8 +549,119 @@ but not a halved notch. The misses stay in ``tests/test_sizing.py`` as expected 
 ``study:sizing:checks`` of ``signoff/pending``.
 
 The figure code (``bottomrail/waveform.py``, ``bottomrail/sizing_spec.py``) has its own short
-tests: waveforms just past each threshold, rises and falls in both orders, an output that does
-not divide, and missing or garbled ngspice output, which must fail.
+tests: waveforms just past each threshold, a clock-to-output ratio just inside and just outside
+1 % on either side of 2, rises and falls in both orders, an output that does not divide, an
+output at the clock's frequency, and missing or garbled ngspice output, which must fail.
+
+The flip-flop
+-------------
+
+``cml_dff_1`` holds a master and a slave latch at the sizes of drive ``_1``. Its divide-by-2
+(``benches/dff/divider_clock.cir`` and ``divider_free.cir``) is the spec rows' bench with one
+extracted ``cml_dff_1`` in place of the two latches, Q_N fed back to D, and the same clock, load
+and limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Latch pair, tt
+     - Flip-flop, tt
+     - Latch pair, slow
+     - Flip-flop, slow
+   * - divides
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - swing (mV)
+     - at least 300
+     - 365.7
+     - 368.1
+     - 338.2
+     - 339.4
+   * - rise (ps)
+     - at most 25
+     - 20.77
+     - 21.14
+     - 23.68
+     - 23.98
+   * - fall (ps)
+     -
+     - 20.74
+     - 21.09
+     - 23.71
+     - 23.99
+   * - notch (mV)
+     - at most 30
+     - 10.9
+     - 11.3
+     - 5.5
+     - 5.4
+   * - self-oscillating frequency (GHz)
+     - at least 24
+     - 32.32
+     - 30.54
+     - 25.46
+     - 24.27
+   * - power (mW)
+     -
+     - 4.347
+     - 4.347
+     - 3.811
+     - 3.811
+
+The figures are from ``signoff sim`` of the four benches at each corner, with a scratch
+configuration (``probe15``) that holds the same cells and benches as ``probe_sizing``. In the
+latch pair's bench the master and slave are joined by the deck's own nets, with no wiring, while
+the flip-flop's master-to-slave links (MQ and MQ_N) carry 8.0 and 9.7 fF of extracted wiring.
+The flip-flop self-oscillates 5.5 % slower than the latch pair at tt and 4.7 % slower at slow,
+and it meets every limit. At slow it keeps only 1.1 % on the 24 GHz self-oscillation limit and
+1.0 ps on the 25 ps rise limit.
+
+The limiter chain
+-----------------
+
+A static divider clocked by a slow sine of small amplitude self-oscillates while the input dwells
+near its crossing, and one ``cml_buf_1`` has too little gain to cure it (design review, findings H1
+and P2). The demonstrator's clock path therefore gets a chain of ``cml_buf_1`` before its clock
+follower. ``benches/limiter/chain.cir`` feeds a 2 GHz sine of 100 mV peak per line, at VCC - 0.15 V
+where the termination holds its lines, into chains of 0 to 3 ``cml_buf_1``, each before a
+``cml_ef_1`` and a ``cml_dff_1`` divide-by-2, with a bias cell for each chain.
+``bottomrail/limiter_spec.py`` prints ``divides_0`` to ``divides_3`` and ``stages``, the least chain
+from which every longer one divides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``divides_0`` to ``divides_3``
+     - ``stages``
+     - Dip after 0, 1, 2 and 3 stages (mV)
+   * - tt
+     - 1, 1, 1, 1
+     - 0
+     - 154, 55, 48, 56
+   * - slow
+     - 0, 1, 1, 1
+     - 1
+     - none, 71, 36, 44
+
+The runs are ``signoff sim sizing.toml limiter --corner tt -j 2`` and the same with
+``--corner slow``. The dip is the notch of ``bottomrail/waveform.py`` on each chain's Q - Q_N in
+the same runs' waveforms, a dip toward the other level at the input crossing inside every
+plateau. Without a stage the slow divider's output runs at twice the input frequency instead of
+half, and it does not settle between edges.
+
+The demonstrator will take two stages, one more than the slow corner needs. One stage is the least
+that divides at slow, at the one input of this bench, and its output still dips by 71 mV inside
+every plateau, so one stage shows no margin for a lower input frequency or amplitude. A second stage
+halves the dip at slow and a third does not lower it further. The dips of 36 to 56 mV after two and
+three stages are over the 30 mV notch limit of the spec rows, which holds for the 10 GHz sine clock,
+and no limit is set for a limited clock yet. The stated input range, low end included, still comes
+from the demonstrator benches at both corners.
 
 Run time
 --------

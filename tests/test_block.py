@@ -33,8 +33,9 @@ def test_schematic_of_the_block():
     assert ".subckt bottomrail_demo CLK CLK_N IREF SEL SEL_N Y Y_N VCC VEE" in lines
     # the cell's port order, not the order of the Verilog connections
     assert "XMUX q1 q1_n q2 q2_n SEL SEL_N Y Y_N vb VCC VEE cml_mux2_1" in lines
-    assert "XS1 m1 m1_n ck1_n ck1 q1 q1_n vb VCC VEE cml_latch_1" in lines
-    for cell in ("cml_bias", "cml_latch_1", "cml_ef_1", "cml_mux2_1"):
+    assert "XS2 m2 m2_n ck2_n ck2 q2 q2_n vb VCC VEE cml_latch_1" in lines
+    assert "XDIV1 q1_n q1 ck1 ck1_n q1 q1_n vb VCC VEE cml_dff_1" in lines
+    for cell in ("cml_bias", "cml_latch_1", "cml_ef_1", "cml_mux2_1", "cml_dff_1", "cml_buf_1"):
         assert sum(line.startswith(f".subckt {cell} ") for line in lines) == 1
 
 
@@ -67,6 +68,27 @@ def test_schematic_of_a_cell_without_ends_fails(tmp_path):
     (folder / "cml_ef_1.spice").write_text(".subckt cml_ef_1 A A_N Y Y_N VB VCC VEE\nR1 A Y 1k\n")
     with pytest.raises(schematic.SchematicError, match="has no .ends"):
         schematic.read_cell("cml_ef_1", str(tmp_path / "cells"))
+
+
+@pytest.mark.parametrize("name", ["cml_latch_1", "cml_ef_10", "cml_ef"])
+def test_schematic_naming_another_cell_fails(tmp_path, name):
+    folder = tmp_path / "cells" / "cml_ef_1"
+    folder.mkdir(parents=True)
+    (folder / "cml_ef_1.spice").write_text(f".subckt {name} A A_N Y Y_N VB VCC VEE\nR1 A Y 1k\n.ends\n")
+    with pytest.raises(schematic.SchematicError, match=f"cml_ef_1.spice:1: the subcircuit is {name}, not cml_ef_1"):
+        schematic.read_cell("cml_ef_1", str(tmp_path / "cells"))
+    verilog = write_verilog(tmp_path, f"{DECLARATIONS}\n{EF}")
+    with pytest.raises(schematic.SchematicError, match=f"the subcircuit is {name}, not cml_ef_1"):
+        schematic.write(verilog, cells_dir=str(tmp_path / "cells"))
+
+
+def test_schematic_of_the_cell_itself_is_read(tmp_path):
+    folder = tmp_path / "cells" / "cml_ef_1"
+    folder.mkdir(parents=True)
+    (folder / "cml_ef_1.spice").write_text("* follower\n.subckt cml_ef_1 A A_N Y Y_N VB VCC VEE\nR1 A Y 1k\n.ends\n")
+    ports, body = schematic.read_cell("cml_ef_1", str(tmp_path / "cells"))
+    assert ports == ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"]
+    assert body.splitlines() == [".subckt cml_ef_1 A A_N Y Y_N VB VCC VEE", "R1 A Y 1k", ".ends"]
 
 
 def test_schematic_command_fails_without_writing(tmp_path):

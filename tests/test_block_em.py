@@ -198,6 +198,54 @@ def test_generated_clean_block_matches_the_case(tmp_path):
         assert block_text(components, design="two_rows") == stream.read()
 
 
+VEE_FOLLOWPIN = "NEW Metal1 2400 + SHAPE FOLLOWPIN ( 0 16800 ) ( 43200 16800 )"
+
+
+def split_rail(tmp_path, pieces):
+    """The clean block with its VEE rail drawn as the followpins given as (left, right, width) in DEF units."""
+    with open(CLEAN[0]) as stream:
+        text = stream.read()
+    assert VEE_FOLLOWPIN in text
+    drawn = "\n      ".join(f"NEW Metal1 {width} + SHAPE FOLLOWPIN ( {left} 16800 ) ( {right} 16800 )"
+                             for left, right, width in pieces)
+    path = tmp_path / "split.def.txt"
+    path.write_text(text.replace(VEE_FOLLOWPIN, drawn))
+    return str(path)
+
+
+@pytest.mark.parametrize("pieces", [
+    [(0, 20000, 2400), (20000, 43200, 2400)],
+    [(20000, 43200, 2400), (0, 20000, 2400)],
+])
+def test_touching_followpins_join_into_one_rail(tmp_path, pieces):
+    path = split_rail(tmp_path, pieces)
+    assert block_em.Block(path).rails[("VEE", 16800)] == block_em.Rail("VEE", 16800, 0, 43200, 2400)
+    failures, text = check(path, *CLEAN[1:])
+    assert failures == 0 and "ERROR" not in text, text
+    assert "VEE rail y=16.800 x 0.000 to 43.200, Metal1 2.400 um, feed points: 4" in text
+
+
+@pytest.mark.parametrize("pieces", [
+    [(0, 30000, 2400), (20000, 43200, 1200)],
+    [(0, 30000, 1200), (20000, 43200, 2400)],
+    [(20000, 43200, 1200), (0, 30000, 2400)],
+    [(0, 43200, 2400), (10000, 20000, 1200)],
+])
+def test_overlapping_followpins_take_the_narrower_width(tmp_path, pieces):
+    path = split_rail(tmp_path, pieces)
+    assert block_em.Block(path).rails[("VEE", 16800)] == block_em.Rail("VEE", 16800, 0, 43200, 1200)
+    failures, text = check(path, *CLEAN[1:])
+    assert "VEE rail y=16.800 x 0.000 to 43.200, Metal1 1.200 um" in text
+    line = item(text, "VEE rail y=16.800")
+    assert "Metal1 1.200 um" in line and "allowed    0.960 mA" in line
+
+
+def test_followpins_with_a_gap_fail(tmp_path):
+    path = split_rail(tmp_path, [(0, 20000, 2400), (20001, 43200, 2400)])
+    failures, text = check(path, *CLEAN[1:])
+    assert failures == 1 and "the VEE followpins at y 16.800 um leave a gap" in text, text
+
+
 def test_rail_without_entries_is_reported(tmp_path):
     failures, text = run(tmp_path, [], {})
     assert failures == 0, text
@@ -704,3 +752,412 @@ def test_command_line_exit_status(tmp_path):
     arguments = ["--def", CLEAN[0], "--lef", CLEAN[1][0], "--probes", CLEAN[2][0]]
     assert block_em.main(arguments) == 0
     assert block_em.main(arguments[:2] + ["--lef", str(tmp_path / "none.lef"), "--probes", CLEAN[2][0]]) == 1
+
+
+# DOUBLED RAILS
+
+def doubled_text(stacks=(6.0,), columns=((3.0, 5, 1),), width=12.0, metal2=2.4, metal2_span=None, metal3=False,
+                 levels=("Via2", "Via3", "Via4", "TopVia1"), cut_size=True):
+    """One N row 16.8 um tall whose VEE and VCC rails both carry a Metal2 followpin over the Metal1 one, the
+    Via1 arrays given as (x, rows, columns) and via stacks of the levels given at the stacks."""
+    left, right = metal2_span or (0.0, width)
+    definitions = {f"col_{rows}_{count}": (rows, count) for _, rows, count in columns}
+    shape = "+ CUTSIZE 190 190  " if cut_size else ""
+    lines = ["VERSION 5.8 ;", "DESIGN doubled ;", "UNITS DISTANCE MICRONS 1000 ;",
+             f"ROW ROW_0 cml_site 0 0 N DO {round(width / row.SITE_WIDTH)} BY 1 STEP 480 0 ;",
+             f"VIAS {len(definitions) + len(levels)} ;"]
+    for name, (rows, count) in definitions.items():
+        lines.append(f"    - {name} + VIARULE via1Array {shape}+ LAYERS Metal1 Via1 Metal2  + CUTSPACING 290 290  "
+                     f"+ ROWCOL {rows} {count}  ;")
+    for level in levels:
+        lines.append(f"    - {via_name(level, CUTS[level])} + VIARULE {LEVELS[level][1]} + CUTSIZE 190 190  + LAYERS "
+                     f"{LEVELS[level][2]}  + CUTSPACING 290 290  + ROWCOL {CUTS[level][0]} {CUTS[level][1]}  ;")
+    lines += ["END VIAS", "COMPONENTS 0 ;", "END COMPONENTS", "SPECIALNETS 2 ;"]
+    for net, y in (("VCC", 16800), ("VEE", 0)):
+        wires = [f"TopMetal1 1640 + SHAPE STRIPE ( {dbu(x)} 0 ) ( {dbu(x)} 16800 )" for x in stacks]
+        wires += [f"Metal1 2400 + SHAPE FOLLOWPIN ( 0 {y} ) ( {dbu(width)} {y} )",
+                  f"Metal2 {dbu(metal2)} + SHAPE FOLLOWPIN ( {dbu(left)} {y} ) ( {dbu(right)} {y} )"]
+        if metal3:
+            wires.append(f"Metal3 2400 + SHAPE FOLLOWPIN ( 0 {y} ) ( {dbu(width)} {y} )")
+        wires += [f"Metal1 0 + SHAPE FOLLOWPIN ( {dbu(x)} {y} ) col_{rows}_{count}" for x, rows, count in columns]
+        for x in stacks:
+            wires += [f"{LEVELS[level][2].split()[0]} 0 + SHAPE STRIPE ( {dbu(x)} {y} ) {via_name(level, CUTS[level])}"
+                      for level in reversed(levels)]
+        use = "POWER" if net == "VCC" else "GROUND"
+        lines.append(f"    - {net} ( PIN {net} ) + USE {use}")
+        lines += [f"      {'+ ROUTED' if index == 0 else 'NEW'} {wire}" for index, wire in enumerate(wires)]
+        lines[-1] += " ;"
+    lines += ["END SPECIALNETS", "END DESIGN"]
+    return "\n".join(lines) + "\n"
+
+
+def doubled_run(tmp_path, entries, **layout):
+    """Check a doubled block with one cell 12 um wide at the row's start, whose VEE entries are (x, current)."""
+    path = tmp_path / "doubled.def.txt"
+    text = doubled_text(**layout)
+    if entries:
+        text = text.replace("COMPONENTS 0 ;\nEND COMPONENTS",
+                            "COMPONENTS 1 ;\n    - A cell_a + PLACED ( 0 0 ) N ;\nEND COMPONENTS")
+    path.write_text(text)
+    masters = {"cell_a": (12.0, [(f"foot {index}", "VEE", x, current) for index, (x, current) in enumerate(entries)])}
+    lefs = [write_lef(tmp_path, master, size) for master, (size, _) in masters.items()]
+    probes = [write_probes(tmp_path, master, found) for master, (_, found) in masters.items()]
+    return check(str(path), lefs, probes)
+
+
+LAYER_TYPICAL = "typical Metal1, maximum upper metal at 105 C, typical vias"
+LAYER_HOT = "maximum Metal1 at 105 C, typical upper metal and vias"
+
+
+def test_doubled_rail_carries_the_entry_through_its_only_path(tmp_path):
+    # the foot at 1 reaches the stack at 6 only through Metal1 to the column at 3 and Metal2 beyond it
+    failures, text = doubled_run(tmp_path, [(1.0, 0.8)])
+    assert failures == 0, text
+    assert "rails solved at 5 corners of resistance" in text and LAYER_TYPICAL in text and LAYER_HOT in text
+    assert ("doubled VEE rail y=0.000 x 0.000 to 12.000, Metal1 2.400 um, Metal2 2.400 um x 0.000 to 12.000, "
+            "1 Via1 columns of 5 cuts, feed points: 1, entries taken: 1") in text
+    assert "x 1.000 to 3.000" in item(text, "VEE rail y=0.000") and "   0.800 mA  allowed    1.920 mA" in item(
+        text, "VEE rail y=0.000")
+    assert "x 3.000 to 6.000" in item(text, "VEE rail y=0.000 Metal2")
+    assert "   0.800 mA  allowed    3.840 mA" in item(text, "VEE rail y=0.000 Metal2")
+    line = item(text, "VEE rail y=0.000 Via1")
+    assert "Via1 column of 5 cuts at x 3.000" in line and "   0.800 mA  allowed    1.600 mA" in line
+    line = item(text, "VEE stack x=6.000 y=0.000")
+    assert "TopVia1 4 cuts, the weakest level" in line and "   0.800 mA  allowed    4.480 mA" in line
+
+
+@pytest.mark.parametrize("metal2, cuts, current, short", [
+    (0.6, 5, 0.96, None), (0.6, 5, 0.961, "VEE rail y=0.000 Metal2"),
+    (2.4, 3, 0.96, None), (2.4, 3, 0.961, "VEE rail y=0.000 Via1"),
+])
+def test_doubled_rail_limits(tmp_path, metal2, cuts, current, short):
+    # 0.6 um of Metal2 holds 0.96 mA at 80 %, and so do three cuts of Via1
+    failures, text = doubled_run(tmp_path, [(1.0, current)], metal2=metal2, columns=((3.0, cuts, 1),))
+    assert failures == (0 if short is None else 1), text
+    for what in ("VEE rail y=0.000 Metal2", "VEE rail y=0.000 Via1"):
+        assert item(text, what).endswith("SHORT" if what == short else "ok")
+
+
+@pytest.mark.parametrize("left, right, column, segment", [
+    (0.5, 0.7, "x 9.000", "x 6.000 to 9.000"), (0.7, 0.5, "x 3.000", "x 3.000 to 6.000"),
+])
+def test_doubled_rail_names_the_larger_column_and_segment(tmp_path, left, right, column, segment):
+    # the feet at 1 and 11 mirror each other about the stack at 6, so the column nearer the greater foot
+    # carries the most, the same 0.610 mA in either order, and so does the Metal2 segment from it to the stack
+    failures, text = doubled_run(tmp_path, [(1.0, left), (11.0, right)], columns=((3.0, 5, 1), (9.0, 5, 1)))
+    assert failures == 0, text
+    line = item(text, "VEE rail y=0.000 Via1")
+    assert f"column of 5 cuts at {column}" in line and "   0.610 mA" in line
+    line = item(text, "VEE rail y=0.000 Metal2")
+    assert segment in line and "   0.610 mA" in line
+
+
+def test_columns_of_an_array_lie_about_its_centre(tmp_path):
+    # an array of 3 columns at 3 has them at 2.52, 3.00 and 3.48; the one nearest the foot at 1 takes most
+    failures, text = doubled_run(tmp_path, [(1.0, 0.8)], columns=((3.0, 5, 3),))
+    assert failures == 0, text
+    assert "3 Via1 columns of 5 cuts" in text
+    assert "Via1 column of 5 cuts at x 2.520" in item(text, "VEE rail y=0.000 Via1")
+    assert "x 1.000 to 2.520" in item(text, "VEE rail y=0.000")
+
+
+def test_doubled_rail_splits_by_layer_at_the_layer_corners(tmp_path):
+    # 1 mA enters at 0, where a column of 25 cuts joins Metal2, and leaves by the stack at 12 over a second
+    # column, so Metal1 and Metal2 run in parallel, each path with one column (0.36 ohm at typical). Metal1
+    # takes (Rc + R2) / (R1 + R2 + 2 Rc): with Metal1 typical (0.55 ohm) and Metal2 at maximum and 105 C
+    # (0.103 x 1.2735 x 5 = 0.656 ohm) that is 1.016 / 1.926 = 0.527 mA, the most it takes. Metal2 takes the
+    # most, 0.603 mA, with Metal1 at maximum and 105 C (0.135 x 1.2657 x 5 = 0.854 ohm) and Metal2 typical
+    # (0.44 ohm): 1.214 / 2.014. The single stack leaves each rail's left end too far from a feed point.
+    failures, text = doubled_run(tmp_path, [(0.0, 1.0)], stacks=(12.0,), columns=((0.0, 25, 1), (12.0, 25, 1)))
+    line = item(text, "VEE rail y=0.000")
+    assert line.endswith("ok") and f"x 0.000 to 12.000, {LAYER_TYPICAL}" in line and "   0.527 mA" in line, text
+    line = item(text, "VEE rail y=0.000 Metal2")
+    assert line.endswith("ok") and f"x 0.000 to 12.000, {LAYER_HOT}" in line and "   0.603 mA" in line, text
+    assert "TOO FAR" in item(text, "VEE rail y=0.000 left end") and failures == 2, text
+
+
+@pytest.mark.parametrize("layout, message", [
+    ({"metal2_span": (0.0, 6.0), "columns": ((9.0, 5, 1),)}, "lies off the Metal1 or Metal2 followpin"),
+    ({"columns": ((3.0, 5, 2),), "cut_size": False}, "gives no CUTSIZE or CUTSPACING"),
+    ({"levels": ("Via3", "Via4", "TopVia1")}, "the via stack has no Via2"),
+    ({"columns": ()}, "the rail network is singular"),
+])
+def test_doubled_rail_faults_fail(tmp_path, layout, message):
+    failures, text = doubled_run(tmp_path, [(1.0, 0.5)], **layout)
+    assert failures >= 1 and message in text, text
+
+
+def test_upper_followpin_without_its_rail_fails(tmp_path):
+    old = "Metal2 2400 + SHAPE FOLLOWPIN ( 0 0 ) ( 12000 0 )"
+    path = tmp_path / "doubled.def.txt"
+    path.write_text(doubled_text().replace(old, old.replace(" 0 )", " 8400 )")))
+    failures, output = check(str(path), [], [])
+    assert failures == 1 and "the VEE Metal2 followpins at y 8.400 um lie over no Metal1 followpin" in output, output
+
+
+def test_metal3_followpin_without_metal2_fails(tmp_path):
+    path = tmp_path / "doubled.def.txt"
+    path.write_text(doubled_text(metal3=True).replace("Metal2 2400 + SHAPE FOLLOWPIN", "Metal2 2400 + SHAPE STRIPE"))
+    failures, output = check(str(path), [], [])
+    assert failures == 1 and "the VCC Metal3 followpins at y 16.800 um lie over no Metal2 followpin" in output, output
+
+
+def test_a_single_rail_keeps_three_corners(tmp_path):
+    failures, text = check(*CLEAN)
+    assert "rails solved at 3 corners" in text and LAYER_TYPICAL not in text
+
+
+# WORST ORDERINGS
+
+from bottomrail import orderings  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STAND_INS = {"cml_dff_1": ["cml_latch_1", "cml_latch_1"], "cml_buf_1": ["cml_mux2_1"]}
+PLACED = [("XBIAS", "cml_bias", 4.80, 5.04, "N"), ("XEF1", "cml_ef_1", 37.44, 38.64, "N"),
+          ("XEF2", "cml_ef_1", 66.24, 38.64, "FN"), ("XM1", "cml_latch_1", 37.44, 21.84, "S"),
+          ("XM2", "cml_latch_1", 4.80, 21.84, "S"), ("XMUX", "cml_mux2_1", 4.80, 38.64, "N"),
+          ("XS1", "cml_latch_1", 59.04, 5.04, "N"), ("XS2", "cml_latch_1", 26.40, 5.04, "N")]
+
+
+def design_text(metal1=2.4, metal2=None, components=PLACED):
+    """The routed block's rows, cells and power grid as the floorplan step draws them: three rows of 189
+    sites from (4.80, 5.04), TopMetal1 straps 2.48 um wide every 12 um (VCC from 5.80, VEE from 9.92) with
+    stacks of 25 cuts of Via1 to Via4 and 4 of TopVia1, and, with metal2, Metal2 followpins joined to the
+    Metal1 ones by one array of 5 by 189 Via1 cuts."""
+    rails = {"VCC": (21840, 55440), "VEE": (5040, 38640)}
+    straps = {"VCC": [5800 + 12000 * index for index in range(8)], "VEE": [9920 + 12000 * index for index in range(8)]}
+    array = "via1_2_90720_2400_5_189_480_480"
+    stack = [("Metal5", "via5_6_2480_2400_2_2_840_840", "viaTop1Array", "Metal5 TopVia1 TopMetal1", "420", "2 2"),
+             ("Metal4", "via4_5_2480_2400_5_5_480_480", "via4Array", "Metal4 Via4 Metal5", "190", "5 5"),
+             ("Metal3", "via3_4_2480_2400_5_5_480_480", "via3Array", "Metal3 Via3 Metal4", "190", "5 5"),
+             ("Metal2", "via2_3_2480_2400_5_5_480_480", "via2Array", "Metal2 Via2 Metal3", "190", "5 5")]
+    if not metal2:
+        stack.append(("Metal1", "via1_2_2480_2400_5_5_480_480", "via1Array", "Metal1 Via1 Metal2", "190", "5 5"))
+    vias = [(name, rule, layers, size, grid) for _, name, rule, layers, size, grid in stack]
+    if metal2:
+        vias.append((array, "via1Array", "Metal1 Via1 Metal2", "190", "5 189"))
+    lines = ["VERSION 5.8 ;", "DESIGN bottomrail_demo ;", "UNITS DISTANCE MICRONS 1000 ;",
+             "DIEAREA ( 0 0 ) ( 100320 60480 ) ;"]
+    lines += [f"ROW ROW_{index} cml_site 4800 {y} {'FS' if index % 2 else 'N'} DO 189 BY 1 STEP 480 0 ;"
+              for index, y in enumerate((5040, 21840, 38640))]
+    lines.append(f"VIAS {len(vias)} ;")
+    for name, rule, layers, size, grid in vias:
+        spacing = "420 420" if size == "420" else "290 290"
+        lines.append(f"    - {name} + VIARULE {rule} + CUTSIZE {size} {size}  + LAYERS {layers}  "
+                     f"+ CUTSPACING {spacing}  + ROWCOL {grid}  ;")
+    lines += ["END VIAS", f"COMPONENTS {len(components)} ;"]
+    lines += [f"    - {name} {master} + PLACED ( {dbu(x)} {dbu(y)} ) {orientation} ;"
+              for name, master, x, y, orientation in components]
+    lines += ["END COMPONENTS", "SPECIALNETS 2 ;"]
+    for net, use in (("VCC", "POWER"), ("VEE", "GROUND")):
+        wires = [f"TopMetal1 2480 + SHAPE STRIPE ( {x} 3840 ) ( {x} 56640 )" for x in straps[net]]
+        start = 4560 if net == "VCC" else 4800
+        if metal2:
+            wires += [f"Metal2 {dbu(metal2)} + SHAPE FOLLOWPIN ( {start} {y} ) ( 95520 {y} )" for y in rails[net]]
+            start = 4800
+        wires += [f"Metal1 {dbu(metal1)} + SHAPE FOLLOWPIN ( {start} {y} ) ( 95520 {y} )" for y in rails[net]]
+        if metal2:
+            wires += [f"Metal1 0 + SHAPE FOLLOWPIN ( 50160 {y} ) {array}" for y in rails[net]]
+        wires += [f"{layer} 0 + SHAPE STRIPE ( {x} {y} ) {name}" for x in straps[net] for y in rails[net]
+                  for layer, name, *_ in stack]
+        lines.append(f"    - {net} ( PIN {net} ) + USE {use}")
+        lines += [f"      {'+ ROUTED' if index == 0 else 'NEW'} {wire}" for index, wire in enumerate(wires)]
+        lines[-1] += " ;"
+    lines += ["END SPECIALNETS", "END DESIGN"]
+    return "\n".join(lines) + "\n"
+
+
+def library_cells():
+    """Every row cell from its own LEF and EM probes, and the stand-ins of cells not built yet."""
+    names = sorted(name for name in os.listdir(os.path.join(ROOT, "cells"))
+                   if os.path.isfile(os.path.join(ROOT, "cells", name, f"{name}.py")))
+    built = [name for name in names if os.path.isfile(os.path.join(ROOT, "build", "gds", f"{name}.em.json"))]
+    missing = [name for name in names if name not in built and name not in STAND_INS]
+    assert not missing, f"no EM probes of {', '.join(missing)} in build/gds (make library)"
+    cells = orderings.read_cells([os.path.join(ROOT, "lef", f"{name}.lef") for name in built],
+                                 [os.path.join(ROOT, "build", "gds", f"{name}.em.json") for name in built])
+    return orderings.with_stand_ins(cells, [(name, parts) for name, parts in STAND_INS.items()])[0]
+
+
+def run_orders(tmp_path, text, cells):
+    path = tmp_path / "design.def.txt"
+    path.write_text(text)
+    out = io.StringIO()
+    failures = orderings.check_orderings(block_em.Block(str(path)), cells, out)
+    return failures, out.getvalue()
+
+
+def nearest(text):
+    """The share of its limit of the worst item over every placement."""
+    found = re.findall(r"worst orderings: .* fail; nearest its limit: .*, ([\d.]+) of the limit", text)
+    assert len(found) == 1, text
+    return float(found[0])
+
+
+def test_old_rail_fails_the_worst_orderings(tmp_path):
+    # the grid before design review B1: Metal1 rails alone
+    failures, text = run_orders(tmp_path, design_text(), library_cells())
+    assert failures > 0 and nearest(text) > 1.5, text
+    assert "order placed" in text and " ok, 0 of 1 placements fail" in text.split("order placed", 1)[1].split("\n")[0]
+
+
+@pytest.mark.xfail(strict=True, reason="design review B1: under the block's Metal2 rails a 2.4 um Metal1 rail still "
+                                       "carries up to 2.28 mA beside a pile-up of follower entries; the row "
+                                       "template's Metal1 rail must widen (3.6 um holds, below)")
+def test_block_rail_holds_the_worst_orderings(tmp_path):
+    failures, text = run_orders(tmp_path, design_text(metal2=2.4), library_cells())
+    assert failures == 0, text
+
+
+def test_wider_cell_rail_under_the_block_rail_holds_the_worst_orderings(tmp_path):
+    failures, text = run_orders(tmp_path, design_text(metal1=3.6, metal2=2.4), library_cells())
+    assert failures == 0 and nearest(text) < 0.9, text
+
+
+def empty_block(tmp_path):
+    """The grid of the clean block, with no cells placed."""
+    path = tmp_path / "empty.def.txt"
+    path.write_text(block_text([], design="two_rows"))
+    return block_em.Block(str(path))
+
+
+def centre_cells(tmp_path, currents):
+    """Cells 12 um wide, each with one VEE entry at its centre, from {name: current}."""
+    lefs = [write_lef(tmp_path, name, 12.0) for name in currents]
+    probes = [write_probes(tmp_path, name, [("XRDEG foot", "VEE", 6.0, current)]) for name, current in currents.items()]
+    return orderings.read_cells(lefs, probes)
+
+
+@pytest.mark.parametrize("current, failed", [(0.972, 0), (0.974, 6)])
+def test_worst_ordering_at_the_rail_limit(tmp_path, monkeypatch, current, failed):
+    # with ideal stacks every centre splits between its two nearest stacks by distance. Both rows put their
+    # centres at 6 + 0.48 k + 12 m, so at offset 17 (or 23 from the row's end) a centre lies 0.16 um right
+    # of a stack and 2 I x 11.84 / 12 flows between them: 1.918 mA at 0.972 mA, 1.922 mA at 0.974 mA, in
+    # the six patterns of one cell
+    ideal_stacks(monkeypatch)
+    out = io.StringIO()
+    assert orderings.check_orderings(empty_block(tmp_path), centre_cells(tmp_path, {"cell_c": current}), out) == failed
+    text = out.getvalue()
+    assert f"6 patterns at 25 offsets and the placed block, 151 placements, {failed} fail; nearest its limit" in text
+    assert f"{2 * current * 11.84 / 12 / 1.92:.3f} of the limit" in text
+    assert "order cell_c | cell_c" in text and "at offset 17: VEE rail y=16.800" in text
+
+
+@pytest.mark.parametrize("currents, first, second", [({"cell_a": 0.9, "cell_b": 0.5}, "cell_a", "cell_b"),
+                                                     ({"cell_a": 0.5, "cell_b": 0.9}, "cell_b", "cell_a")])
+def test_list_ranks_the_cells_by_their_entries(tmp_path, currents, first, second):
+    listed = orderings.patterns(centre_cells(tmp_path, currents))
+    names = [pattern.name for pattern in listed]
+    assert names == ["VCC descending", "VCC descending, mirrored", "VEE descending", "VEE descending, mirrored",
+                     f"{first} | {first}", f"{first} | {first} mirrored", f"{first} | {second}",
+                     f"{first} | {second} mirrored", f"{second} | {second}", f"{second} | {second} mirrored"]
+    assert [cell.name for cell, _ in listed[2].cells] == [first, second]
+    assert [cell.name for cell, _ in listed[3].cells] == [second, first]
+
+
+@pytest.mark.parametrize("at, flipped", [(11.0, [False, True]), (1.0, [True, False])])
+def test_largest_entries_face_each_other(tmp_path, at, flipped):
+    lef = write_lef(tmp_path, "cell_e", 12.0)
+    probes = write_probes(tmp_path, "cell_e", [("foot", "VEE", at, 0.9), ("head", "VCC", 6.0, 0.2)])
+    cells = orderings.read_cells([lef], [probes])
+    cell = cells["cell_e"]
+    assert [flip for _, flip in orderings.facing([cell, cell], "VEE")] == flipped
+    placed = orderings.place(empty_block(tmp_path), orderings.Pattern("facing", orderings.facing([cell, cell], "VEE"),
+                                                                      "start"), 0)
+    assert sorted((component.x, component.y, component.orientation) for component in placed) == [
+        (0, 0, "S" if flipped[0] else "FS"), (0, 16800, "FN" if flipped[0] else "N"),
+        (12000, 0, "S" if flipped[1] else "FS"), (12000, 16800, "FN" if flipped[1] else "N")]
+
+    # a pattern anchored at the end fills the row up to its last site
+    placed = orderings.place(empty_block(tmp_path), orderings.Pattern("end", [(cell, False)], "end"), 0)
+    assert sorted((component.x, component.y) for component in placed) == [(31200, 0), (31200, 16800)]
+
+
+def test_stand_in_places_its_parts_side_by_side(tmp_path):
+    cells = centre_cells(tmp_path, {"cell_a": 0.5})
+    found, used = orderings.with_stand_ins(cells, [("cell_pair", ["cell_a", "cell_a"]), ("cell_a", ["cell_a"])])
+    assert used == ["cell_pair"] and found["cell_a"] == cells["cell_a"]
+    assert found["cell_pair"].width == 24.0
+    assert [(x, current) for _, x, current, _ in found["cell_pair"].entries] == [(6.0, 0.5), (18.0, 0.5)]
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("missing", "cannot read the probe file"), ("garbled", "is not JSON"),
+    ("no macro", "has EM probes but no LEF macro"), ("bad stand-in", "is not NAME=CELL"),
+    ("stand-in of nothing", "stand-in cml_dff_1: no probes or LEF of cml_nokit_1"),
+])
+def test_orderings_refuse_missing_or_garbled_views(tmp_path, capsys, fault, message):
+    lef = write_lef(tmp_path, "cell_a", 12.0)
+    probes = write_probes(tmp_path, "cell_a", [("foot", "VEE", 6.0, 0.5)])
+    arguments = ["--def", CLEAN[0], "--lef", lef, "--probes", probes]
+    if fault == "missing":
+        arguments[-1] = str(tmp_path / "none.em.json")
+    elif fault == "garbled":
+        (tmp_path / "cell_a.em.json").write_text('{"cell": "cell_a", "probes": [')
+    elif fault == "no macro":
+        arguments[3] = write_lef(tmp_path, "cell_z", 12.0)
+    elif fault == "bad stand-in":
+        arguments += ["--stand-in", "cml_dff_1"]
+    else:
+        arguments += ["--stand-in", "cml_dff_1=cml_nokit_1"]
+    assert orderings.main(arguments) == 1
+    text = capsys.readouterr().out
+    assert message in text and "orderings not checked" in text, text
+
+
+@pytest.mark.parametrize("changes, message", [
+    ([("ROW ROW_0 cml_site 0 0 FS", "ROW ROW_0 cml_site 0 0 FN")], "row ROW_0 is FN, not N or FS"),
+    ([("ROW ROW_0", "# ROW ROW_0"), ("ROW ROW_1", "# ROW ROW_1")], "the DEF holds no ROW statements"),
+    ([("ROW ROW_1 cml_site 0 16800 N DO 90 BY 1 STEP 480 0", "ROW ROW_1 cml_site 0 16800 N DO 45 BY 1 STEP 960 0")],
+     "differ in site step"),
+])
+def test_orderings_need_rows_of_sites(tmp_path, changes, message):
+    text = block_text([], design="two_rows")
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "rows.def.txt"
+    path.write_text(text)
+    out = io.StringIO()
+    assert orderings.check_orderings(block_em.Block(str(path)), centre_cells(tmp_path, {"cell_a": 0.5}), out) == 1
+    assert message in out.getvalue(), out.getvalue()
+
+
+def test_cell_wider_than_the_rows_is_refused(tmp_path):
+    lef = write_lef(tmp_path, "cell_w", 48.0)
+    probes = write_probes(tmp_path, "cell_w", [("foot", "VEE", 6.0, 0.5)])
+    out = io.StringIO()
+    cells = {**orderings.read_cells([lef], [probes]), **centre_cells(tmp_path, {"cell_a": 0.5})}
+    assert orderings.check_orderings(empty_block(tmp_path), cells, out) == 1
+    assert "cell_w fits in no row of the block" in out.getvalue()
+
+
+def test_cell_off_the_site_grid_is_refused(tmp_path):
+    lef = write_lef(tmp_path, "cell_w", 12.1)
+    probes = write_probes(tmp_path, "cell_w", [("foot", "VEE", 6.0, 0.5)])
+    out = io.StringIO()
+    cells = orderings.read_cells([lef], [probes])
+    assert orderings.check_orderings(empty_block(tmp_path), cells, out) == 1
+    assert "cell_w is 12.1 um wide, not a whole number of 0.48 um sites" in out.getvalue()
+
+
+def test_orderings_command_line(tmp_path):
+    lef = write_lef(tmp_path, "cell_a", 12.0)
+    probes = write_probes(tmp_path, "cell_a", [("foot", "VEE", 6.0, 0.2)])
+    arguments = ["--def", CLEAN[0], "--lef", lef, "--probes", probes]
+    assert orderings.main(arguments + ["--lef", CLEAN[1][0], "--probes", CLEAN[2][0]]) == 0
+    # the placed cells must be among those given
+    assert orderings.main(arguments) == 1
+
+
+@pytest.mark.parametrize("currents", [{"cell_a": 0.5, "cell_b": 0.9}, {"cell_a": 0.9, "cell_b": 0.5}])
+def test_worst_of_each_pattern_and_of_all(tmp_path, monkeypatch, currents):
+    # as at the rail limit above: each pattern of one cell peaks at 2 I x 11.84 / 12 at offset 17
+    ideal_stacks(monkeypatch)
+    out = io.StringIO()
+    assert orderings.check_orderings(empty_block(tmp_path), centre_cells(tmp_path, currents), out) == 0
+    text = out.getvalue()
+    for name, current in currents.items():
+        line = [line for line in text.splitlines() if f" order {name} | {name} " in line][0]
+        assert "at offset 17: VEE rail y=16.800" in line and f"{2 * current * 11.84 / 12:8.3f} mA" in line, line
+    assert f"{2 * 0.9 * 11.84 / 12 / 1.92:.3f} of the limit" in text.splitlines()[-2]

@@ -527,6 +527,72 @@ def test_cell_records_both_rails(tmp_path, cell):
         assert f"{rail} window" in text
 
 
+def test_flop_centre_loads_share_one_window(tmp_path):
+    # the loads of MQ_N and Q_N stand side by side at the centre line, 2.32 um apart
+    failures, text, record = build_and_check(tmp_path, "cml_dff_1")
+    assert failures == 0, text
+    lines = text.splitlines()
+    (index,) = [number for number, line in enumerate(lines) if "VCC window" in line]
+    assert " 1.750 mA " in lines[index] and lines[index].endswith("ok")
+    assert "XMRL2 head 0.875 mA at x 31.480, XSRL2 head 0.875 mA at x 33.800" in lines[index + 1]
+    names = [probe["what"] for probe in record["probes"] if probe["kind"] != "rail"]
+    assert len(names) == len(set(names))
+    assert {name[:2] for name in names if name.startswith("X")} == {"XM", "XS"}
+
+
+
+
+# LEVEL-SHIFT BUFFER
+# Everything from the pair's emitters down to the tail is held to the tail share, the loads and
+# output wires to the wire share.
+
+BUFFER_TAIL_SHARE = [
+    "XQA1 emitter Via1", "XQA2 emitter Via1", "XQA1 emitter bar", "XQA2 emitter bar",
+    "XRS head Via1", "XRS head Cont", "XRS", "XRS foot Cont", "XRS foot Via1", "XRS foot to the collector wire",
+    "XQS collector to XRS", "XQS collector Via1", "XQS collector Cont", "XQS collector landing",
+    "XQS emitter Via1", "XQS emitter to XRDEG", "XRDEG", "XRDEG head Cont", "XRDEG foot Cont",
+]
+BUFFER_WIRE_SHARE = [
+    "XRL1", "XRL2", "XRL1 head Cont", "XRL2 head Cont", "XRL1 foot Cont", "XRL2 foot Cont",
+    "Y wire to XQA2", "Y_N wire to XQA1", "XQA1 collector to Y_N", "XQA2 collector to Y",
+    "XQA1 collector Cont", "XQA2 collector Cont",
+]
+
+
+def test_buffer_probes_every_branch_at_its_share(tmp_path):
+    failures, text, record = build_and_check(tmp_path, "cml_buf_1")
+    assert failures == 0 and "ERROR" not in text, text
+    probes = {probe["what"]: probe for probe in record["probes"]}
+    for what in BUFFER_TAIL_SHARE:
+        assert probes[what]["tail"] is True, what
+    for what in BUFFER_WIRE_SHARE:
+        assert probes[what]["tail"] is False, what
+    assert {probe["current"] for probe in record["probes"]} == {0.875}
+    entries = sorted(probe["what"] for probe in record["probes"] if probe["kind"] == "entry")
+    assert entries == ["XRDEG foot", "XRL1 head", "XRL2 head"]
+
+
+@pytest.mark.parametrize("what, allowed", [
+    ("XRS", 1.44),                    # 2 um of rppd at 60 % of 1.2 mA/um
+    ("XQA1 emitter bar", 0.876),      # 0.73 um of Metal2 at 60 % of 2 mA/um
+    ("XQS collector to XRS", 0.876),
+    ("Y wire to XQA2", 0.88),         # 1.1 um of Metal1 at 80 % of 1 mA/um
+])
+def test_buffer_probe_at_and_just_past_its_figure(tmp_path, what, allowed):
+    gds, path = str(tmp_path / "cml_buf_1.gds"), str(tmp_path / "cml_buf_1.em.json")
+    assert build.main(["cml_buf_1", "--gds", gds, "--em", path]) == 0
+    with open(path) as stream:
+        record = json.load(stream)
+    for current, failing in ((allowed, 0), (round(allowed + 1e-6, 6), 1)):
+        for probe in record["probes"]:
+            if probe["what"] == what:
+                probe["current"] = current
+        with open(path, "w") as stream:
+            json.dump(record, stream)
+        out = io.StringIO()
+        assert em.check_cell(gds, path, out) == failing, out.getvalue()
+        shorts = [line for line in out.getvalue().splitlines() if line.endswith("SHORT")]
+        assert len(shorts) == failing and all(f" {what} " in line for line in shorts)
 
 
 # OPEN SHORTFALLS IN THE PENDING LIST

@@ -12,6 +12,7 @@ from bottomrail.library import cell_names
 
 CELLS = cell_names()
 STACK_CELLS = [cell for cell in CELLS if "r_load" in load_generator(cell).PARAMETERS]
+LOADS = {"cml_dff_1": 4}      # two stacks; every other stacked cell has one pair of loads
 TAIL_CELLS = [cell for cell in CELLS if "r_deg" in load_generator(cell).PARAMETERS]
 
 Resistor = namedtuple("Resistor", "x y width length outline")
@@ -68,7 +69,7 @@ def test_load_one_step_past_its_column(cell, w_load):
 
     loads = [load for load in resistors(draw(generator, {"r_load": inside, "w_load": w_load}))
              if load.width == w_load and load.length == longest]
-    assert len(loads) == 2
+    assert len(loads) == LOADS.get(cell, 2)
     for load in loads:
         assert load.outline.bottom >= floor - 1e-9 and load.outline.top <= ceiling + 1e-9
 

@@ -1,14 +1,18 @@
 import json
 import os
+import re
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
-from bottomrail import em, floorplan, range_check
-from bottomrail.cell import ROOT, Parameter, Probes, draw, load_generator, resolve, value_text, variant_name
-from bottomrail.devices import ParameterError
+from bottomrail import em, floorplan, range_check, row, stack, tech
+from bottomrail.cell import (ROOT, Context, Parameter, Probes, draw, load_generator, resolve, value_text,
+                             variant_name)
+from bottomrail.devices import ParameterError, rppd_length, rppd_resistance
 from bottomrail.library import cell_names
+from bottomrail.wiring import Wiring
 
 CELLS = cell_names()
 
@@ -153,6 +157,229 @@ def test_wider_cell_on_the_site_grid():
     assert cell.dbbox(layout.layer(189, 4)).width() == pytest.approx(48.0)
 
 
+# FLIP-FLOP
+# The master is the latch mirrored into the left half and the slave the latch shifted into the right
+# half, so that the track pairs meet at the centre line.
+
+FLOP = "cml_dff_1"
+FLOP_CASES = [{}, {"nx_track": 3}, {"nx_lower": 4, "nx_tail": 2}, {"r_load": 1000.0}, {"width": 96.0}]
+
+
+def placed_devices(top):
+    """(kind and sizes, outline in dbu) of every npn13G2 and rppd placed in a drawn cell."""
+    found = []
+    for instance in top.each_inst():
+        child = instance.cell
+        if child.is_pcell_variant() and child.pcell_declaration().name() in ("npn13G2", "rppd"):
+            values = child.pcell_parameters_by_name()
+            sizes = tuple(str(values[key]) for key in ("Nx", "w", "l") if key in values)
+            box = instance.bbox()
+            found.append(((child.pcell_declaration().name(),) + sizes, (box.left, box.bottom, box.right, box.top)))
+    return found
+
+
+def half_faults(flop_devices, latch_devices, axis, mirrored):
+    """The devices of one half of the flip-flop that the latch lacks, and the latch's devices that
+    the half lacks, with the half taken back into the latch's own coordinates."""
+    half = []
+    for kind, (left, bottom, right, top) in flop_devices:
+        if mirrored and right <= axis:
+            half.append((kind, (axis - right, bottom, axis - left, top)))
+        elif not mirrored and left >= axis:
+            half.append((kind, (left - axis, bottom, right - axis, top)))
+    extra = sorted(set(half) - set(latch_devices)) + sorted({item for item in half if half.count(item) > 1})
+    return extra, sorted(set(latch_devices) - set(half))
+
+
+def flop_halves(values):
+    """The flip-flop and the latch of the same sizes, drawn into one layout, and the x of the
+    flip-flop's centre line at its narrowest, in dbu."""
+    layout, flop = draw(load_generator(FLOP), values)
+    latch_values = {name: value for name, value in values.items() if name != "width"}
+    _, latch = draw(load_generator("cml_latch_1"), latch_values, layout=layout)
+    return layout, flop, latch, latch.bbox_per_layer(layout.layer(189, 4)).width()
+
+
+@pytest.mark.parametrize("values", FLOP_CASES, ids=lambda values: str(values))
+def test_flop_halves_are_the_latch_and_its_mirror_image(values):
+    layout, flop, latch, axis = flop_halves(values)
+    latch_devices = placed_devices(latch)
+    assert len(latch_devices) == 10
+    assert half_faults(placed_devices(flop), latch_devices, axis, mirrored=True) == ([], [])
+    assert half_faults(placed_devices(flop), latch_devices, axis, mirrored=False) == ([], [])
+    assert len(placed_devices(flop)) == 20
+
+
+def test_flop_width_is_two_latches():
+    layout, flop, latch, axis = flop_halves({})
+    assert outline_width(layout, flop) == pytest.approx(65.28)
+    assert axis == round(65.28 / 2 / tech.DBU)
+
+
+def moved_instance(top, step, kind="npn13G2"):
+    """Shift the rightmost instance of this kind by step dbu."""
+    instances = [instance for instance in top.each_inst()
+                 if instance.cell.is_pcell_variant() and instance.cell.pcell_declaration().name() == kind]
+    instance = max(instances, key=lambda instance: instance.bbox().right)
+    instance.transform(db.Trans(db.Vector(step, 0)))
+
+
+@pytest.mark.parametrize("step", [5, -5])
+def test_half_check_finds_a_device_one_grid_step_off(step):
+    layout, flop, latch, axis = flop_halves({})
+    moved_instance(flop, step)
+    extra, missing = half_faults(placed_devices(flop), placed_devices(latch), axis, mirrored=False)
+    assert len(extra) == len(missing) == 1 and extra[0][0] == missing[0][0]
+    assert extra[0][1][0] - missing[0][1][0] == step
+    assert half_faults(placed_devices(flop), placed_devices(latch), axis, mirrored=True) == ([], [])
+
+
+def test_half_check_finds_a_missing_device_and_other_sizes():
+    layout, flop, latch, axis = flop_halves({})
+    instances = [instance for instance in flop.each_inst()
+                 if instance.cell.is_pcell_variant() and instance.cell.pcell_declaration().name() == "rppd"]
+    flop.erase(min(instances, key=lambda instance: instance.bbox().left))
+    extra, missing = half_faults(placed_devices(flop), placed_devices(latch), axis, mirrored=True)
+    assert extra == [] and [kind[0] for kind, _ in missing] == ["rppd"]
+
+    _, wider = draw(load_generator("cml_latch_1"), {"nx_latch": 2})
+    extra, missing = half_faults(placed_devices(flop), placed_devices(wider), axis, mirrored=False)
+    assert len([kind for kind, _ in missing if kind[:2] == ("npn13G2", "2")]) == 2
+    assert [kind for kind, _ in extra if kind[:2] == ("npn13G2", "1")]
+
+
+def terminals(top):
+    """{"upper" or "lower": npn13G2 terminals, left to right}, each {"B": Box, "C": Box} in dbu."""
+    layout = top.layout()
+    pins = layout.layer(*tech.LAYERS["Metal1.pin"])
+    rows = {"upper": [], "lower": []}
+    for instance in top.each_inst():
+        child = instance.cell
+        if not (child.is_pcell_variant() and child.pcell_declaration().name() == "npn13G2"):
+            continue
+        boxes = sorted((polygon.bbox() for polygon in db.Region(child.begin_shapes_rec(pins)).merged().each()),
+                       key=lambda box: box.bottom)
+        strips = {"B": boxes[0].transformed(instance.trans), "C": boxes[1].transformed(instance.trans)}
+        level = "upper" if abs(instance.dcplx_trans.disp.y - floorplan.TOP_ROW_Y) < 1e-6 else "lower"
+        rows[level].append((strips["B"].center().x, strips))
+    return {level: [strips for _, strips in sorted(found, key=lambda item: item[0])]
+            for level, found in rows.items()}
+
+
+def net_at(top, seed):
+    """The Metal1 and Metal2 joined through Via1 to a box, as one region of both metals."""
+    layout = top.layout()
+    metals = {name: db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
+              for name in ("Metal1", "Metal2", "Via1")}
+    seed = db.Region(seed)
+    net = {name: metals[name].interacting(seed) for name in ("Metal1", "Metal2")}
+    size = -1
+    while size != sum(region.count() for region in net.values()):
+        size = sum(region.count() for region in net.values())
+        cuts = metals["Via1"].interacting(net["Metal1"]) + metals["Via1"].interacting(net["Metal2"])
+        for name in ("Metal1", "Metal2"):
+            net[name] = metals[name].interacting(cuts) + net[name]
+            net[name].merge()
+    return net["Metal1"] + net["Metal2"]
+
+
+def reaches(net, box):
+    return not (net & db.Region(box)).is_empty()
+
+
+def label_box(top, port):
+    for shape in top.shapes(top.layout().layer(*tech.LAYERS["Metal2.text"])).each():
+        if shape.is_text() and shape.text.string == port:
+            return db.Box(shape.text.x - 1, shape.text.y - 1, shape.text.x + 1, shape.text.y + 1)
+    raise AssertionError(f"no label {port}")
+
+
+def flop_nets(top):
+    """Which bases of the flip-flop each of MQ, MQ_N, CLK and CLK_N reaches on Metal1 and Metal2."""
+    rows = terminals(top)
+    upper, lower = rows["upper"], rows["lower"]
+    assert len(upper) == 8 and len(lower) == 6
+    bases = {
+        "XMQL2": upper[0]["B"], "XMQL1": upper[1]["B"], "XMQT2": upper[2]["B"], "XMQT1": upper[3]["B"],
+        "XSQT1": upper[4]["B"], "XSQT2": upper[5]["B"], "XSQL1": upper[6]["B"], "XSQL2": upper[7]["B"],
+        "XMQC2": lower[0]["B"], "XMQC1": lower[2]["B"], "XSQC1": lower[3]["B"], "XSQC2": lower[5]["B"],
+    }
+    seeds = {"MQ": upper[2]["C"], "MQ_N": upper[3]["C"], "CLK": label_box(top, "CLK"),
+             "CLK_N": label_box(top, "CLK_N")}
+    found = {}
+    for net, seed in seeds.items():
+        region = net_at(top, seed)
+        found[net] = sorted(name for name, box in bases.items() if reaches(region, box))
+    return found
+
+
+FLOP_BASES = {
+    "MQ": ["XMQL1", "XSQT1"],
+    "MQ_N": ["XMQL2", "XSQT2"],
+    "CLK": ["XMQC2", "XSQC1"],
+    "CLK_N": ["XMQC1", "XSQC2"],
+}
+
+
+@pytest.mark.parametrize("values", FLOP_CASES, ids=lambda values: str(values))
+def test_master_outputs_reach_the_slave_track_pair(values):
+    layout, top = draw(load_generator(FLOP), values)
+    assert flop_nets(top) == FLOP_BASES
+
+
+def test_cut_link_is_found():
+    layout, top = draw(load_generator(FLOP))
+    axis = round(outline_width(layout, top) / 2 / tech.DBU)
+    metal2 = top.shapes(layout.layer(*tech.LAYERS["Metal2"]))
+    crossing = [shape for shape in metal2.each() if shape.bbox().left < axis < shape.bbox().right
+                and shape.bbox().bottom > round(floorplan.TOP_ROW_Y / tech.DBU)]
+    assert len(crossing) == 1
+    metal2.erase(crossing[0])
+    assert flop_nets(top) == dict(FLOP_BASES, MQ=["XMQL1"])
+
+
+def test_clock_lines_swap_metals_at_the_centre_line():
+    layout, top = draw(load_generator(FLOP))
+    axis = outline_width(layout, top) / 2
+    line = db.Region(db.DBox(0, 1.5, 2 * axis, 1.74).to_itype(tech.DBU))
+    lengths = {}
+    for name in ("Metal1", "Metal2"):
+        drawn = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged() & line
+        for side, box in (("left", db.DBox(0, 0, axis, 3)), ("right", db.DBox(axis, 0, 2 * axis, 3))):
+            lengths[name, side] = (drawn & db.Region(box.to_itype(tech.DBU))).area() / (0.24 / tech.DBU) * tech.DBU
+    assert lengths["Metal1", "left"] == pytest.approx(lengths["Metal1", "right"], abs=1.0)
+    assert lengths["Metal2", "left"] == pytest.approx(lengths["Metal2", "right"], abs=1.0)
+
+
+def test_flop_rail_totals_are_both_tails():
+    probes = Probes()
+    draw(load_generator(FLOP), {"i_tail": 0.8}, probes=probes)
+    totals = [(probe["rail"], probe["current"]) for probe in probes if probe["kind"] == "rail"]
+    assert sorted(totals) == [("VCC", 1.6), ("VEE", 1.6)]
+
+
+# PARTS
+
+def test_part_moves_its_probes():
+    trans = db.DTrans(db.DTrans.M90, db.DVector(10.0, 0))
+    box = stack.moved_probe({"kind": "cuts", "box": [1.0, 2.0, 3.0, 4.0]}, trans)["box"]
+    assert box == [7.0, 2.0, 9.0, 4.0]
+    assert stack.moved_probe({"kind": "wire", "x": 1.5, "y": 2.0, "flow": "x"}, trans) == \
+        {"kind": "wire", "x": 8.5, "y": 2.0, "flow": "x"}
+    shifted = stack.moved_probe({"kind": "entry", "x": 1.5}, db.DTrans(db.DVector(10.0, 0)))
+    assert shifted == {"kind": "entry", "x": 11.5}
+
+
+@pytest.mark.parametrize("trans", [db.DTrans(db.DTrans.R90, db.DVector(10.0, 0)), db.DTrans(db.DTrans.M0),
+                                   db.DTrans(db.DVector(0, 0.42))], ids=["turned", "flipped", "raised"])
+def test_part_moves_only_along_the_row(trans):
+    layout = db.Layout()
+    context = Context(layout, layout.create_cell("case"))
+    part = stack.Part(context, "part")
+    with pytest.raises(ValueError, match="moves along the row"):
+        part.place(trans)
+
+
 def build(tmp_path, cell, *settings):
     gds = tmp_path / f"{cell}.gds"
     lef = tmp_path / f"{cell}.lef"
@@ -215,9 +442,18 @@ def test_each_range_end_draws(cell, name, value):
 
 
 # Values inside each range draw too. A w_bleed between 0, which stands for the narrowest bleed,
-# and that narrowest (0.98 um at the default 2500 ohm) is refused, because it carries too little.
+# and that narrowest (0.98 um at the default 2500 ohm) is refused, because it carries too little,
+# and so is a width under the cell's narrowest (the flip-flop's 65.28 um against the step of 60 um).
 
 INSIDE_STEPS = 8
+NARROWEST = {}
+
+
+def narrowest(cell):
+    if cell not in NARROWEST:
+        layout, top = draw(load_generator(cell))
+        NARROWEST[cell] = outline_width(layout, top)
+    return NARROWEST[cell]
 
 
 def inside_cases():
@@ -229,6 +465,9 @@ def inside_cases():
         if (cell, name) == ("cml_bias", "w_bleed") and value < 0.98:
             marks = [pytest.mark.xfail(strict=True, raises=ParameterError,
                                        reason="w_bleed under the narrowest bleed is refused; 0 stands for it")]
+        if name == "width" and value < narrowest(cell):
+            marks = [pytest.mark.xfail(strict=True, raises=ParameterError,
+                                       reason="a width under the cell's narrowest is refused; 0 stands for it")]
         yield pytest.param(cell, name, value, marks=marks, id=f"{cell}-{name}-{value}")
 
 
@@ -549,3 +788,145 @@ def test_variant_views_and_em(tmp_path):
         stream.write("{")
     status, text = range_check.em_result(str(tmp_path), variant, rows)
     assert status == "fail" and "ERROR" in text
+
+
+# LEVEL-SHIFT BUFFER
+# R_S stands in a column of its own between the pair devices, with its head on the emitter bar
+# until its foot reaches the column floor; a longer R_S keeps its foot there and its head rises.
+
+BUFFER = "cml_buf_1"
+
+
+def buffer_probes(values=None):
+    probes = Probes()
+    layout, top = draw(load_generator(BUFFER), values, probes=probes)
+    return layout, top, {probe["what"]: probe for probe in probes}
+
+
+def test_buffer_follows_its_input():
+    # A is on the device whose collector is Y_N, so Y rises with A
+    text = schematic(BUFFER)
+    assert "XQA1 Y_N A NP VEE npn13G2 Nx=1" in text
+    assert "XQA2 Y A_N NP VEE npn13G2 Nx=1" in text
+    assert "XRS NP NS VEE rppd w=2e-6 l=9.1e-6" in text
+    assert "XQS NS VB NE VEE npn13G2 Nx=1" in text
+    assert range_check.emitters(text) == 3
+
+
+def test_buffer_shift_drop_at_the_unit_current():
+    parameters = load_generator(BUFFER).PARAMETERS
+    assert parameters["r_shift"].default * 0.7e-3 == pytest.approx(0.85, abs=5e-4)
+    assert parameters["w_shift"].default == parameters["w_deg"].default
+
+
+def test_buffer_variant_schematic_sizes_r_shift():
+    generator = load_generator(BUFFER)
+    values = resolve(generator, {"r_shift": 1000.0, "nx_pair": 3})
+    sizes = range_check.device_sizes(generator, values)
+    text = range_check.variant_schematic(schematic(BUFFER), BUFFER, "cml_buf_1__v", sizes)
+    assert f"XRS NP NS VEE rppd w=2e-6 l={rppd_length(1000.0, 2.0):g}e-6" in text
+    assert "XQA1 Y_N A NP VEE npn13G2 Nx=3" in text and "XQS NS VB NE VEE npn13G2 Nx=1" in text
+
+
+@pytest.mark.parametrize("r_shift", [100.0, 1214.3])
+def test_buffer_shift_head_on_the_emitter_bar(r_shift):
+    _, _, probes = buffer_probes({"r_shift": r_shift})
+    head = probes["XRS head Cont"]["box"]
+    assert (head[1] + head[3]) / 2 == pytest.approx(floorplan.TOP_ROW_Y)
+    assert "emitter bar up to XRS" not in probes
+
+
+def test_buffer_long_shift_stands_on_the_column_floor():
+    generator = load_generator(BUFFER)
+    _, _, probes = buffer_probes({"r_shift": 1460.7})
+    foot, head = probes["XRS foot Cont"]["box"], probes["XRS head Cont"]["box"]
+    assert foot[1] - generator.HEAD_PAD == pytest.approx(row.RAIL_BAND)
+    assert head[1] > floorplan.TOP_ROW_Y
+    assert "emitter bar up to XRS" in probes
+
+
+def test_buffer_longest_shift_and_one_step_more():
+    generator = load_generator(BUFFER)
+    parameter = generator.PARAMETERS["r_shift"]
+    width = generator.PARAMETERS["w_shift"].high
+    longest = generator.SHIFT_LONGEST
+    past_length = round(longest + tech.GRID, 6)
+    inside, past = (round(rppd_resistance(length, width), 3) for length in (longest, past_length))
+    assert rppd_length(inside, width) == longest and rppd_length(past, width) == past_length
+    assert parameter.low <= inside < past <= parameter.high
+
+    _, _, probes = buffer_probes({"r_shift": inside, "w_shift": width})
+    foot, head = probes["XRS foot Cont"]["box"], probes["XRS head Cont"]["box"]
+    assert foot[1] - generator.HEAD_PAD == pytest.approx(row.RAIL_BAND)
+    assert head[3] + generator.HEAD_PAD == pytest.approx(row.CELL_HEIGHT - row.RAIL_BAND)
+    with pytest.raises(ParameterError, match=re.escape(
+            f"parameter r_shift = {past} ohm at w_shift = {width} um is too long ({past_length} um)")):
+        draw(generator, {"r_shift": past, "w_shift": width})
+
+
+def joint(gap, above):
+    """The Metal2 that the buffer's join draws from a wire (5.0 to 5.73 um) to a pad 1.96 um wide."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("case")
+    wire = (5.0, 5.73)
+    if above:
+        pad = db.DBox(1.0, wire[1] + gap, 2.96, wire[1] + gap + 0.8)
+    else:
+        pad = db.DBox(1.0, wire[0] - gap - 0.8, 2.96, wire[0] - gap)
+    box = load_generator(BUFFER).join(Wiring(layout, cell), 1.98, wire, pad, 0.73, 0.24)
+    shapes = [shape.dbox for shape in cell.shapes(layout.layer(*tech.LAYERS["Metal2"])).each()]
+    return box, shapes, pad, wire
+
+
+@pytest.mark.parametrize("above", [True, False], ids=["pad above", "pad below"])
+@pytest.mark.parametrize("gap, width", [(0.24, 1.96), (0.245, 0.73)], ids=["at the space", "one step more"])
+def test_buffer_join_fills_a_gap_up_to_the_metal2_space(gap, width, above):
+    box, shapes, pad, wire = joint(gap, above)
+    assert len(shapes) == 1 and shapes[0] == box
+    assert box.width() == pytest.approx(width)
+    assert box.bottom == pytest.approx(min(pad.bottom, wire[0]))
+    assert box.top == pytest.approx(max(pad.top, wire[1]))
+
+
+@pytest.mark.parametrize("gap", [0.0, -0.3])
+def test_buffer_join_of_a_pad_on_the_wire_draws_nothing(gap):
+    for above in (True, False):
+        box, shapes, pad, wire = joint(gap, above)
+        assert shapes == [] and box == pad
+
+
+def test_buffer_widens_where_the_tail_passes_the_right_load():
+    generator = load_generator(BUFFER)
+    widths = {}
+    for key, values in (("default", {}), ("tail 2", {"nx_tail": 2}), ("tail 3", {"nx_tail": 3}),
+                        ("pair 2", {"nx_pair": 2})):
+        layout, top = draw(generator, values)
+        widths[key] = outline_width(layout, top)
+    assert widths["default"] == pytest.approx(21.6)
+    assert widths["tail 2"] == pytest.approx(21.6)
+    assert widths["default"] < widths["tail 3"]
+    assert widths["default"] < widths["pair 2"]
+
+
+def lef_pins(text):
+    """{pin: (layers, rects)} of a LEF macro."""
+    pins = {}
+    for block in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.M | re.S):
+        name, body = block
+        pins[name] = (re.findall(r"LAYER (\S+) ;", body), re.findall(r"RECT ([\d. -]+) ;", body), body)
+    return pins
+
+
+def test_buffer_lef(tmp_path):
+    done, gds, lef = build(tmp_path, BUFFER)
+    assert done.returncode == 0, done.stderr
+    text = lef.read_text()
+    assert "MACRO cml_buf_1" in text and "  SIZE 21.600 BY 16.800 ;" in text
+    pins = lef_pins(text)
+    assert sorted(pins) == sorted(name for name, _, _ in load_generator(BUFFER).PORTS)
+    for name in ("A", "A_N", "Y", "Y_N"):
+        assert set(pins[name][0]) == {"Metal2"}, name
+        assert "SHAPE ABUTMENT" not in pins[name][2]
+    layers, rects, body = pins["VB"]
+    assert layers == ["Metal3"] and "0.000 2.210 21.600 2.410" in rects and "SHAPE ABUTMENT" in body

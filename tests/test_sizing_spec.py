@@ -105,6 +105,9 @@ def case_texts():
                                        depths=[NOTCH] * 10 + [18e-3, NOTCH])),
         "ratio_inside": wrdata(*clocked(half=HALF / 1.009)),
         "ratio_outside": wrdata(*clocked(half=HALF / 1.011)),
+        "ratio_slow_inside": wrdata(*clocked(half=HALF * 1.009)),
+        "ratio_slow_outside": wrdata(*clocked(half=HALF * 1.011)),
+        "clock_rate": wrdata(*clocked(half=HALF / 2, depths=[])),
         "swing_inside": wrdata(*clocked(swing=0.202)),
         "swing_outside": wrdata(*clocked(swing=0.198)),
         "runt_inside": wrdata(*clocked(tops={4: 0.91}, depths=runt_depths)),
@@ -218,8 +221,9 @@ def test_bench_deck_is_the_study_deck(tmp_path, corner, mode):
 def test_clean_divider(capsys):
     code, figures, error = measure(capsys, "clock", "clean")
     assert code == 0, error
-    assert list(figures) == ["divides", "swing_mv", "rise_ps", "fall_ps", "notch_mv", "power_mw"]
+    assert list(figures) == ["divides", "division_ratio", "swing_mv", "rise_ps", "fall_ps", "notch_mv", "power_mw"]
     assert figures["divides"] == 1
+    assert figures["division_ratio"] == pytest.approx(2.0, rel=1e-4)
     assert figures["swing_mv"] == pytest.approx(400, abs=0.01)
     assert figures["rise_ps"] == pytest.approx(16, abs=0.01)
     assert figures["fall_ps"] == pytest.approx(16, abs=0.01)
@@ -243,13 +247,24 @@ def test_slowest_falling_edge_is_the_fall(capsys):
     assert figures["notch_mv"] == pytest.approx(18, abs=0.01)
 
 
-@pytest.mark.parametrize("name, divides", [("ratio_inside", 1), ("ratio_outside", 0),
-                                           ("swing_inside", 1), ("swing_outside", 0)])
-def test_division_limits(capsys, name, divides):
+@pytest.mark.parametrize("name, ratio, divides", [("ratio_inside", 2 / 1.009, 1), ("ratio_outside", 2 / 1.011, 0),
+                                                  ("ratio_slow_inside", 2 * 1.009, 1),
+                                                  ("ratio_slow_outside", 2 * 1.011, 0),
+                                                  ("swing_inside", 2.0, 1), ("swing_outside", 2.0, 0)])
+def test_division_limits(capsys, name, ratio, divides):
     code, figures, error = measure(capsys, "clock", name)
     assert code == 0, error
     assert figures["divides"] == divides
+    assert figures["division_ratio"] == pytest.approx(ratio, rel=1e-4)
     assert ("no division by 2" in error) == (not divides)
+
+
+def test_output_at_the_clock_frequency_does_not_divide(capsys):
+    code, figures, error = measure(capsys, "clock", "clock_rate")
+    assert code == 0, error
+    assert figures["divides"] == 0
+    assert figures["division_ratio"] == pytest.approx(1.0, rel=1e-4)
+    assert "clock to output frequency ratio 1.000" in error
 
 
 def test_output_that_does_not_reach_the_upper_threshold_fails(capsys):
@@ -269,14 +284,14 @@ def test_stuck_output_prints_no_division_and_fails_on_the_swing(capsys):
     code, figures, error = measure(capsys, "clock", "stuck")
     assert code == 1
     assert figures == {"divides": 0, "power_mw": pytest.approx(6.0, rel=1e-4)}
-    assert "swing_mv: no swing" in error
+    assert "division_ratio: no swing" in error and "swing_mv: no swing" in error
 
 
 def test_static_clock_fails_the_clocked_figures(capsys):
     code, figures, error = measure(capsys, "clock", "free")
     assert code == 1
-    assert "divides" not in figures
-    assert "divides: clock" in error
+    assert "divides" not in figures and "division_ratio" not in figures
+    assert "divides: clock" in error and "division_ratio: " in error
 
 
 # FREE-RUNNING FIGURES

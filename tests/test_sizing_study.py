@@ -155,20 +155,20 @@ def test_ladder_of_a_garbled_frequency_fails(frequency):
         study.ladder(frequency)
 
 
-def test_highest_division_stops_at_the_first_miss_in_either_order():
+def test_full_swing_limit_stops_at_the_first_miss_in_either_order():
     pairs = [(40e9, True), (44e9, True), (48e9, False), (52e9, True)]
-    assert study.highest_division(pairs) == (44e9, False)
-    assert study.highest_division(list(reversed(pairs))) == (44e9, False)
+    assert study.full_swing_limit(pairs) == (44e9, False)
+    assert study.full_swing_limit(list(reversed(pairs))) == (44e9, False)
 
 
-def test_highest_division_of_a_ladder_that_all_divides_is_a_bound():
-    assert study.highest_division([(48e9, True), (40e9, True)]) == (48e9, True)
+def test_full_swing_limit_of_a_ladder_that_all_divides_is_a_bound():
+    assert study.full_swing_limit([(48e9, True), (40e9, True)]) == (48e9, True)
 
 
-def test_highest_division_when_the_lowest_misses():
-    assert study.highest_division([(40e9, False), (44e9, True)]) == (None, False)
+def test_full_swing_limit_when_the_lowest_misses():
+    assert study.full_swing_limit([(40e9, False), (44e9, True)]) == (None, False)
     with pytest.raises(study.StudyError):
-        study.highest_division([])
+        study.full_swing_limit([])
 
 
 # HEADROOM
@@ -333,7 +333,7 @@ def test_choice_takes_the_most_efficient_and_the_fastest_in_either_order(order):
     assert study.choose(table[::order], headrooms) == ("lean", "quick")
 
 
-def test_no_faster_point_leaves_drive_2_open():
+def test_no_faster_point_gives_no_fastest_point():
     table = both("lean", efficiency=8.0, self_oscillation=45.0) + both("slow", efficiency=6.0,
                                                                        self_oscillation=30.0)
     assert study.choose(table, {"lean": MARGINS, "slow": MARGINS}) == ("lean", None)
@@ -350,6 +350,34 @@ def test_no_feasible_point_or_missing_headroom_fails():
         study.choose(both("a"), {"a": dict(MARGINS, bias_on_vcb=-1.0)})
     with pytest.raises(study.StudyError, match="no headroom figures"):
         study.choose(both("a"), {})
+
+
+# TABLES
+
+def table_row(point, corner, self_oscillation, full_swing, bound=False):
+    return dict(point=point, corner=corner, em=True, i_tail=0.7, swing=360.0, rise=21.0, notch=8.0,
+                self=self_oscillation, full_swing=full_swing, full_swing_bound=bound, power=4.2,
+                efficiency=self_oscillation / 4.2)
+
+
+def test_tables_hold_drive_1_alone_and_the_full_swing_limit(tmp_path):
+    points = study.designs({"i_tail": (0.7, 0.72)})
+    names = [point.name for point in points]
+    table = [table_row(names[0], "tt", 32.3, 29.1), table_row(names[0], "slow", 25.5, 22.9),
+             table_row(names[1], "tt", 32.9, 29.6), table_row(names[1], "slow", 26.0, 23.4, bound=True)]
+    headrooms = {name: {"latch_on_vcb": 61.1, "latch_on_vce": 43.9} for name in names}
+    generator = load_generator(study.CELL)
+    sizes = {name: {key: generator.PARAMETERS[key].default for key in study.DRIVE_KEYS} for name in names}
+    path = tmp_path / "tables.rst"
+    study.write_tables(path, {"i_tail": study.AXES["i_tail"]}, points, table, headrooms, tuple(names), sizes,
+                       "make sizing")
+    text = path.read_text()
+    assert text.count("     - full-swing limit (GHz)") == 1 and "highest division" not in text
+    assert "     - 23.4 or more" in text and "     - 29.1\n" in text
+    chosen = text.split("Chosen point\n")[1]
+    assert "   * - _1\n     - base\n" in chosen
+    assert names[1] not in chosen and "_2" not in chosen
+    assert chosen.endswith(f"The defaults of {study.CELL} are drive _1.\n")
 
 
 # TOML
@@ -549,7 +577,7 @@ def test_summary_against_hand_values():
     assert summary == dict(point="trial", corner="slow", nx_tail=1, em=True, i_tail=pytest.approx(2.0),
                            swing_design=200.0, divides=True, swing=pytest.approx(400.0), rise=pytest.approx(16.0),
                            fall=pytest.approx(17.0), notch=pytest.approx(10.0), self=pytest.approx(40.0),
-                           highest=pytest.approx(44.0), highest_bound=False, power=pytest.approx(11.4),
+                           full_swing=pytest.approx(44.0), full_swing_bound=False, power=pytest.approx(11.4),
                            efficiency=pytest.approx(40 / 11.4))
 
 
@@ -557,5 +585,5 @@ def test_summary_without_self_oscillation_has_no_efficiency():
     found = found_figures(None, [(10e9, True), (44e9, True)])
     summary = study.summary(design(), "tt", found, 3.0, dict(nx_tail=1), False)
     assert (summary["self"], summary["efficiency"]) == (None, None)
-    assert (summary["highest"], summary["highest_bound"]) == (pytest.approx(44.0), True)
+    assert (summary["full_swing"], summary["full_swing_bound"]) == (pytest.approx(44.0), True)
     assert summary["power"] == pytest.approx(12.0)

@@ -348,3 +348,24 @@ def test_repeat_of_an_earlier_row_fails(tmp_path):
     path.write_text("\n".join(rows[:10] + [rows[5]] + rows[10:]) + "\n")
     with pytest.raises(waveform.WaveformError, match=":11: time 5e-12 s does not increase"):
         waveform.read_wrdata(path, ["v(q)"])
+
+
+def test_a_repeated_time_with_other_values_fails_unless_the_last_is_kept(tmp_path):
+    path = tmp_path / "wave.txt"
+    rows = [f"{index * 1e-12:.6e} {index * 0.1:.6e}" for index in range(20)]
+    rows.insert(10, f"{9e-12:.6e} {5.0:.6e}")
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(waveform.WaveformError, match="does not increase"):
+        waveform.read_wrdata(path, ["v(a)"])
+    t, vectors = waveform.read_wrdata(path, ["v(a)"], keep_last=True)
+    assert t.size == 20
+    assert vectors["v(a)"][9] == 5.0
+
+
+def test_a_step_back_in_time_fails_even_when_the_last_is_kept(tmp_path):
+    path = tmp_path / "wave.txt"
+    rows = [f"{index * 1e-12:.6e} {index * 0.1:.6e}" for index in range(20)]
+    rows.insert(10, f"{8e-12:.6e} {5.0:.6e}")
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(waveform.WaveformError, match="does not increase"):
+        waveform.read_wrdata(path, ["v(a)"], keep_last=True)

@@ -25,11 +25,11 @@ module cml_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, VB, VCC, VEE);
 
   // TIMING
   specify
-    (D => Q) = (6.629, 5.977);
-    (posedge CLK => (Q : D)) = (6.887, 8.211);
-    (D => Q_N) = (7.099, 6.366);
-    (posedge CLK => (Q_N : D)) = (7.459, 8.609);
-    $setup(D, negedge CLK, 1.641);
-    $hold(negedge CLK, D, -0.703);
+    (D => Q) = (6.658, 5.999);
+    (posedge CLK => (Q : D)) = (6.864, 8.272);
+    (D => Q_N) = (7.121, 6.394);
+    (posedge CLK => (Q_N : D)) = (7.440, 8.668);
+    $setup(D, negedge CLK, 1.667);
+    $hold(negedge CLK, D, -0.833);
   endspecify
 endmodule

@@ -14,7 +14,7 @@ Tail current I_TAIL (mA)
      - rise (ps)
      - notch (mV)
      - self-oscillation (GHz)
-     - highest division (GHz)
+     - full-swing limit (GHz)
      - power (mW)
      - efficiency (GHz/mW)
      - V_CB margin (mV)
@@ -164,7 +164,7 @@ Swing R_C I_TAIL (mV)
      - rise (ps)
      - notch (mV)
      - self-oscillation (GHz)
-     - highest division (GHz)
+     - full-swing limit (GHz)
      - power (mW)
      - efficiency (GHz/mW)
      - V_CB margin (mV)
@@ -288,7 +288,7 @@ Nx of the clock pair
      - rise (ps)
      - notch (mV)
      - self-oscillation (GHz)
-     - highest division (GHz)
+     - full-swing limit (GHz)
      - power (mW)
      - efficiency (GHz/mW)
      - V_CB margin (mV)
@@ -386,7 +386,7 @@ Nx of the track pair
      - rise (ps)
      - notch (mV)
      - self-oscillation (GHz)
-     - highest division (GHz)
+     - full-swing limit (GHz)
      - power (mW)
      - efficiency (GHz/mW)
      - V_CB margin (mV)
@@ -484,7 +484,7 @@ Nx of the latch pair
      - rise (ps)
      - notch (mV)
      - self-oscillation (GHz)
-     - highest division (GHz)
+     - full-swing limit (GHz)
      - power (mW)
      - efficiency (GHz/mW)
      - V_CB margin (mV)
@@ -568,8 +568,8 @@ Nx of the latch pair
      - 61.2
      - 43.6
 
-Chosen points
-~~~~~~~~~~~~~
+Chosen point
+~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -588,15 +588,6 @@ Chosen points
      - 0.875
      - 341
      - 285.7
-     - 1
-     - 1
-     - 1
-     - 1
-   * - _2
-     - i_tail_0p72
-     - 0.9
-     - 330.5
-     - 277.8
      - 1
      - 1
      - 1

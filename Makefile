@@ -24,7 +24,7 @@ CHAR_CORES ?= $(shell nproc)
 PROBES := $(CELLS:%=build/gds/%.em.json)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/cml_site.lef
 
-.PHONY: all library lib views datasheets datasheet-check block block-levels block-em range-check sizing test pytest em signoff extract pitch-sweep review-study headroom-table clean
+.PHONY: all library lib views datasheets datasheet-check block block-levels block-em block-orders range-check sizing test pytest em signoff extract pitch-sweep review-study headroom-table clean
 
 all: library
 

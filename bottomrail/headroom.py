@@ -1,9 +1,12 @@
 import argparse
+import csv
+import itertools
 import json
 import math
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 # HEADROOM RULE
@@ -285,7 +288,15 @@ HAND_VCE = {
     ("ef", "xqf1"): "0.79 to 1.12", ("ef", "xqf2"): "0.79 to 1.12",
     ("ef", "xqp1"): "inside 1.4", ("ef", "xqp2"): "inside 1.4", ("ef", "collector nc"): "inside 1.4",
     ("bias", "xqref"): "about V_BE", ("bias", "xqh"): "0.76 to 1.32",
+    ("buf", "xqa1"): "0.59 to 0.92", ("buf", "xqa2"): "0.59 to 0.92",
 }
+
+# cml_dff_1 as two latches, master xmq and slave xsq
+for stage in ("xmq", "xsq"):
+    for device, span in (("t1", "0.59 to 0.92"), ("t2", "0.59 to 0.92"), ("l1", "0.59 to 0.92"),
+                         ("l2", "0.59 to 0.92"), ("c1", "0.79 to 0.92"), ("c2", "0.79 to 0.92"),
+                         ("s", "0.76 to 1.32")):
+        HAND_VCE[("dff", stage + device)] = span
 
 
 def device_label(record):
@@ -342,6 +353,14 @@ def label(device):
     return device if device.startswith("collector") else device.upper()
 
 
+def number_text(text):
+    """A setting as signoff gave it, without the trailing .0 that some of its commands add."""
+    try:
+        return f"{float(text):g}"
+    except ValueError:
+        return text
+
+
 def table(spec_dir):
     counts, devices, worst = collect(spec_dir)
     rows = []
@@ -355,10 +374,190 @@ def table(spec_dir):
             ""]
     rows = []
     for (prefix, rule, kind), (margin, device, where) in sorted(worst.items()):
-        at = f"{where['corner']}, {where['temp']} C, {where['vdd']} V, V_REF {where['vref']} V"
+        temp, vdd, vref = (number_text(where[key]) for key in ("temp", "vdd", "vref"))
+        at = f"{where['corner']}, {temp} C, {vdd} V, V_REF {vref} V"
         rows.append([prefix, rule.replace("_", " "), kind, f"{margin * 1e3:+.0f}", label(device), at])
     text.append(rst_table(["Cell", "Rule", "Model", "Smallest margin (mV)", "Device", "Condition"], rows))
     return "\n".join(text)
+
+
+# REDUCED GRID
+
+# The specification's conditions, taken at every corner of the configuration
+FULL_AT = {"temp": (-40.0, 105.0), "vdd": (2.85, 3.15), "vref": (1.144, 1.156)}
+
+
+def parse_where(text):
+    """Condition of one values-file entry, (corner, temp, vdd, vref), and its sample number or None."""
+    words = text.split()
+    if len(words) not in (4, 6) or (len(words) == 6 and words[4] != "sample"):
+        raise HeadroomError(f"unparsed condition {text!r}")
+    settings = {}
+    for word in words[1:4]:
+        key, equals, number = word.partition("=")
+        try:
+            settings[key] = float(number)
+        except ValueError:
+            raise HeadroomError(f"unparsed condition {text!r}") from None
+        if not equals or not math.isfinite(settings[key]):
+            raise HeadroomError(f"unparsed condition {text!r}")
+    if sorted(settings) != sorted(FULL_AT):
+        raise HeadroomError(f"condition {text!r} does not give temp, vdd and vref")
+    sample = None
+    if len(words) == 6:
+        if not words[5].isdigit():
+            raise HeadroomError(f"unparsed sample in {text!r}")
+        sample = int(words[5])
+    return (words[0],) + tuple(settings[key] for key in FULL_AT), sample
+
+
+def read_values(path):
+    """Nominal figures of a signoff values file, as {row: {condition: value}}; samples are left out."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as stream:
+            entries = list(csv.DictReader(stream))
+    except OSError as error:
+        raise HeadroomError(f"{path}: no values file ({error.strerror})") from None
+    except csv.Error as error:
+        raise HeadroomError(f"{path}: garbled values file ({error})") from None
+    values = {}
+    for line, entry in enumerate(entries, start=2):
+        try:
+            row, where, text = entry["row"], entry["where"], entry["value"]
+        except KeyError:
+            raise HeadroomError(f"{path}: no row, where and value columns") from None
+        if None in (row, where, text) or None in entry:
+            raise HeadroomError(f"{path}:{line}: wrong number of fields")
+        try:
+            condition, sample = parse_where(where)
+        except HeadroomError as error:
+            raise HeadroomError(f"{path}:{line}: {error}") from None
+        try:
+            value = float(text)
+        except ValueError:
+            raise HeadroomError(f"{path}:{line}: value {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise HeadroomError(f"{path}:{line}: value {text!r} is not finite")
+        if sample is not None:
+            continue
+        if condition in values.setdefault(row, {}):
+            raise HeadroomError(f"{path}:{line}: {row} at {where} twice")
+        values[row][condition] = value
+    if not values:
+        raise HeadroomError(f"{path}: no nominal figures")
+    return values
+
+
+def listed(value):
+    return list(value) if isinstance(value, list) else [value]
+
+
+def row_conditions(row, corners):
+    """Every condition at which a spec row runs: its corners, each at every combination of its at."""
+    name = row.get("name", "?")
+    at = row.get("at")
+    if not isinstance(at, dict) or sorted(at) != sorted(FULL_AT):
+        raise HeadroomError(f"spec row {name}: at must set temp, vdd and vref")
+    chosen = row.get("corners", corners)
+    unknown = [corner for corner in listed(chosen) if corner not in corners]
+    if unknown:
+        raise HeadroomError(f"spec row {name}: no corner {', '.join(map(str, unknown))}")
+    settings = []
+    for key in FULL_AT:
+        numbers = listed(at[key])
+        if not numbers or not all(isinstance(number, (int, float)) and not isinstance(number, bool)
+                                  for number in numbers):
+            raise HeadroomError(f"spec row {name}: {key} is not a number or a list of numbers")
+        settings.append([float(number) for number in numbers])
+    return {(corner,) + combination for corner in listed(chosen) for combination in itertools.product(*settings)}
+
+
+def read_grid(path):
+    """Spec rows of a headroom configuration, grouped by figure: {figure: {"worst": "min" or "max",
+    "nominal": {row: conditions}, "sampled": {row: conditions}}}, and the full grid."""
+    path = Path(path)
+    try:
+        config = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise HeadroomError(f"{path}: no configuration ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise HeadroomError(f"{path}: garbled configuration ({error})") from None
+    corners = [corner.get("name") for corner in config.get("corner", [])]
+    if not corners:
+        raise HeadroomError(f"{path}: no corner")
+    full = {(corner,) + combination for corner in corners for combination in itertools.product(*FULL_AT.values())}
+    figures = {}
+    for row in config.get("spec", []):
+        name, figure = row.get("name"), row.get("figure")
+        if not name or not figure:
+            raise HeadroomError(f"{path}: a spec row without a name or figure")
+        bounds = [bound for bound in ("min", "max") if bound in row]
+        if len(bounds) != 1:
+            raise HeadroomError(f"spec row {name}: needs exactly one of min and max")
+        group = figures.setdefault(figure, {"worst": bounds[0], "nominal": {}, "sampled": {}})
+        if group["worst"] != bounds[0]:
+            raise HeadroomError(f"spec rows of {figure} bound it from both sides")
+        group["sampled" if row.get("samples") else "nominal"][name] = row_conditions(row, corners)
+    if not figures:
+        raise HeadroomError(f"{path}: no spec rows")
+    return figures, full
+
+
+def condition_text(condition):
+    corner, temp, vdd, vref = condition
+    return f"{corner}, {temp:g} C, {vdd:g} V, V_REF {vref:g} V"
+
+
+def check_grid(values_path, config_path):
+    """Each figure's extreme over the full grid of a values file against the rows' reduced grid.
+
+    Returns a summary per figure and the list of misses. The reduced grid of a figure is the union of
+    its nominal rows' conditions; it must hold the figure's least (or, for a max row, greatest) value
+    over the full grid, and where the figure has sampled rows, one of them must run where that lies."""
+    values = read_values(values_path)
+    figures, full = read_grid(config_path)
+    summaries, misses = [], []
+    for figure, group in figures.items():
+        if not group["nominal"]:
+            misses.append(f"{figure}: sampled rows {', '.join(group['sampled'])} have no nominal row")
+            continue
+        merged = {}
+        for row in group["nominal"]:
+            if row not in values:
+                raise HeadroomError(f"{values_path}: no row {row}")
+            lacking = full - set(values[row])
+            if lacking:
+                raise HeadroomError(f"{values_path}: {row} lacks {len(lacking)} of the {len(full)} conditions "
+                                    f"of the full grid, {condition_text(min(lacking))} among them")
+            for condition in full:
+                if merged.setdefault(condition, values[row][condition]) != values[row][condition]:
+                    raise HeadroomError(f"{values_path}: rows of {figure} differ at {condition_text(condition)}")
+        sign = 1.0 if group["worst"] == "min" else -1.0
+        reduced = set().union(*group["nominal"].values())
+        outside = reduced - full
+        if not reduced:
+            misses.append(f"{figure}: its rows run at no condition")
+            continue
+        if outside:
+            misses.append(f"{figure}: runs at {condition_text(min(outside))}, outside the full grid")
+            continue
+        worst = min(full, key=lambda condition: (sign * merged[condition], condition))
+        found = min(reduced, key=lambda condition: (sign * merged[condition], condition))
+        dropped = [merged[condition] for condition in full - reduced]
+        nearest = min(dropped, key=lambda value: sign * value) if dropped else None
+        summaries.append({"figure": figure, "rows": sorted(group["nominal"]), "worst": merged[worst],
+                          "at": worst, "found": merged[found], "found_at": found, "runs": len(reduced),
+                          "nearest_dropped": nearest})
+        if merged[found] != merged[worst]:
+            misses.append(f"{figure}: {merged[worst]:g} at {condition_text(worst)} over the full grid, "
+                          f"{merged[found]:g} at best on the reduced grid")
+        holding = {condition for condition in full if merged[condition] == merged[worst]}
+        sampled = set().union(*group["sampled"].values())
+        if sampled and not sampled & holding:
+            misses.append(f"{', '.join(sorted(group['sampled']))}: samples at {condition_text(min(sampled))}, "
+                          f"but {figure} is {merged[worst]:g} at {condition_text(worst)}")
+    return summaries, misses
 
 
 # COMMAND LINE
@@ -377,6 +576,17 @@ def parse_expect(text):
     return match.group(1).lower(), match.group(2).lower(), match.group(3)
 
 
+def print_grid(summaries, misses):
+    for summary in summaries:
+        nearest = summary["nearest_dropped"]
+        dropped = "nothing dropped" if nearest is None else f"nearest dropped {nearest:g}"
+        print(f"{summary['figure']}: {summary['found']:g} at {condition_text(summary['found_at'])}, "
+              f"{summary['runs']} conditions, {dropped}")
+    for miss in misses:
+        print(f"headroom: {miss}", file=sys.stderr)
+    return 1 if misses else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bottomrail.headroom")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -390,6 +600,9 @@ def main(argv=None):
                       help="the output pair's level at each whole state, for the first report's cell")
     summary = commands.add_parser("table", help="ranges and worst margins over a run's results")
     summary.add_argument("spec_dir", help="the spec folder of a signoff run of signoff/headroom.toml")
+    reduced = commands.add_parser("grid", help="the reduced grid of a configuration against a full-grid run")
+    reduced.add_argument("values", help="spec/values.csv of a run over the full grid")
+    reduced.add_argument("config", help="the headroom configuration with the reduced grid")
     args = parser.parse_args(argv)
 
     if args.command == "post":
@@ -401,6 +614,8 @@ def main(argv=None):
         if args.command == "table":
             print(table(args.spec_dir))
             return 0
+        if args.command == "grid":
+            return print_grid(*check_grid(args.values, args.config))
         figures = run_post(args.run_dir, args.report, args.states, args.steps, args.expect)
     except (HeadroomError, OSError) as error:
         print(f"headroom: {error}", file=sys.stderr)

@@ -60,6 +60,7 @@ NOTCH_FRACTION = 0.1
 # about 30 mV of the V_CB margin and 23 mV of the V_CE margin, so the latch keeps 35 mV on both over
 # every corner of the headroom bench. The bias cell is the same at every point and keeps the rule.
 HEADROOM_MARGIN = 35.0  # mV
+FULL_GRID = {"temp": [-40, 105], "vdd": [2.85, 3.15], "vref": [1.144, 1.156]}
 HEADROOM_ROWS = {  # row of the headroom bench and the margin a point keeps on it, mV
     "latch_on_vce": HEADROOM_MARGIN,
     "latch_on_vcb": HEADROOM_MARGIN,
@@ -253,7 +254,7 @@ def headroom_config(design, study_dir, source=HEADROOM):
     if not data.get("corner"):
         raise StudyError(f"{source}: no corner")
     folder = relative(point_folder(study_dir, design))
-    library = dict(data.get("library", {}), layout=f"{folder}/gds/{{cell}}.gds",
+    library = dict(data.get("library", {}), cells=list(LIBRARY), layout=f"{folder}/gds/{{cell}}.gds",
                    schematic=f"{folder}/spice/{{cell}}.spice", lef=[f"{folder}/lef/{{cell}}.lef", "lef/cml_site.lef"])
     lines = ["# Written by bottomrail.sizing_study from signoff/headroom.toml: the latch bench alone, with the",
              f"# latch of point {design.name}.",
@@ -265,8 +266,13 @@ def headroom_config(design, study_dir, source=HEADROOM):
     for corner in data["corner"]:
         lines += table_lines("[[corner]]", corner)
     lines += table_lines("[[bench]]", benches[0])
+
+    # The library's reduced grid was shown to hold each row's least for the library's own cells only, so
+    # a point runs every row on the full grid of conditions.
     for name in HEADROOM_ROWS:
-        lines += table_lines("[[spec]]", rows[name])
+        row = {key: value for key, value in rows[name].items() if key not in ("corners", "reason")}
+        row["at"] = dict(FULL_GRID)
+        lines += table_lines("[[spec]]", row)
     path = point_folder(study_dir, design) / "headroom.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))

@@ -268,6 +268,16 @@ def test_table_keeps_the_smallest_margin_and_widest_range(tmp_path, order):
     assert "a, 105 C, 3.15 V, V_REF 1.175 V" in text
 
 
+def test_table_gives_the_flip_flop_the_latch_hand_values(tmp_path):
+    write_result(tmp_path / "bench" / "a", 0.05, "xsqs", 1.35)
+    path = tmp_path / "bench" / "a" / headroom.RESULT_FILE
+    result = json.loads(path.read_text())
+    result["cells"] = {"dff": result["cells"]["latch"]}
+    path.write_text(json.dumps(result))
+    assert "   * - dff\n     - XSQS\n     - 1.350 to 1.350\n     - never on\n     - never on\n     - 0.76 to 1.32" \
+        in headroom.table(tmp_path)
+
+
 def test_table_of_nothing_fails(tmp_path):
     with pytest.raises(HeadroomError, match="no bench results"):
         headroom.table(tmp_path)
@@ -302,3 +312,295 @@ def test_non_finite_operating_point_fails(tmp_path):
     write_raw(tmp_path / "headroom.raw", vectors)
     with pytest.raises(HeadroomError, match="not finite"):
         headroom.read_raw(tmp_path / "headroom.raw")
+
+
+# REDUCED GRID
+
+FULL_GRID = os.path.join(CASES, "full_grid.csv")
+CONFIG = os.path.join(ROOT, "signoff", "headroom.toml")
+COLD = ("hbt_wcs_res_bcs", -40.0, 2.85, 1.156)
+HOT = ("tt", 105.0, 3.15, 1.144)
+
+GRID_CONFIG = """
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "hbt_wcs_res_bcs"
+
+[[spec]]
+name = "tail_on_vcb"
+figure = "bench.tail_on_vcb_margin_mv"
+min = 0
+corners = ["hbt_wcs_res_bcs"]
+at = {temp = -40, vdd = 2.85, vref = [1.144, 1.156]}
+
+[[spec]]
+name = "tail_states"
+figure = "bench.tail_state_errors"
+max = 0
+corners = ["hbt_wcs_res_bcs"]
+at = {temp = -40, vdd = 2.85, vref = [1.144, 1.156]}
+"""
+
+MISMATCH_ROW = """
+[[spec]]
+name = "tail_on_vcb_mismatch"
+figure = "bench.tail_on_vcb_margin_mv"
+min = 0
+samples = 30
+corners = ["hbt_wcs_res_bcs"]
+at = {temp = -40, vdd = 2.85, vref = 1.156}
+"""
+
+
+def where(condition):
+    corner, temp, vdd, vref = condition
+    return f"{corner} temp={temp} vdd={vdd} vref={vref}"
+
+
+def write_grid(tmp_path, changes=None, extra=""):
+    """A full grid of two corners with tail_on_vcb 100 mV and no state errors, except where changes
+    says; returns the values file and the configuration."""
+    changes = changes or {}
+    lines = ["row,where,value,unit,netlist"]
+    for corner in ("tt", "hbt_wcs_res_bcs"):
+        for temp in (-40.0, 105.0):
+            for vdd in (2.85, 3.15):
+                for vref in (1.144, 1.156):
+                    condition = (corner, temp, vdd, vref)
+                    for row, normal in (("tail_on_vcb", 100.0), ("tail_states", 0)):
+                        value = changes.get((row, condition), normal)
+                        lines.append(f"{row},{where(condition)},{value},mV,layout")
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join(lines) + "\n")
+    config = tmp_path / "headroom.toml"
+    config.write_text(GRID_CONFIG + extra)
+    return values, config
+
+
+def test_committed_full_grid_holds_every_least_on_the_reduced_grid():
+    summaries, misses = headroom.check_grid(FULL_GRID, CONFIG)
+    assert misses == []
+    found = {summary["figure"]: summary for summary in summaries}
+    assert found["headroom_latch.latch_on_vcb_margin_mv"]["found"] == pytest.approx(61.13)
+    assert found["headroom_latch.latch_on_vce_margin_mv"]["found"] == pytest.approx(43.93)
+    assert found["headroom_buf.buf_on_vcb_margin_mv"]["found"] == pytest.approx(38.75)
+    assert found["headroom_dff.dff_on_vce_margin_mv"]["found"] == pytest.approx(43.96)
+    assert found["headroom_dff.dff_on_vcb_margin_mv"]["found"] == pytest.approx(61.12)
+
+
+def test_committed_grid_without_the_least_corner_fails(tmp_path):
+    config = tmp_path / "headroom.toml"
+    text = open(CONFIG).read()
+    reduced = 'corners = ["hbt_wcs_res_typ", "hbt_wcs_res_wcs"]'
+    config.write_text(text.replace('corners = ["hbt_wcs_res_bcs", "hbt_wcs_res_typ", "hbt_wcs_res_wcs"]', reduced, 1))
+    assert config.read_text() != text
+    summaries, misses = headroom.check_grid(FULL_GRID, config)
+    assert len(misses) == 1
+    assert "latch_on_vcb_margin_mv: 61.13 at hbt_wcs_res_bcs, -40 C, 2.85 V, V_REF 1.156 V" in misses[0]
+
+
+def test_least_on_the_grid_passes(tmp_path):
+    summaries, misses = headroom.check_grid(*write_grid(tmp_path, {("tail_on_vcb", COLD): 40.0}))
+    assert misses == []
+    assert summaries[0]["found"] == 40.0 and summaries[0]["found_at"] == COLD
+    assert summaries[0]["runs"] == 2 and summaries[0]["nearest_dropped"] == 100.0
+
+
+@pytest.mark.parametrize("dropped,missed", [(39.99, True), (40.0, False), (40.01, False)])
+def test_least_just_off_the_grid(tmp_path, dropped, missed):
+    changes = {("tail_on_vcb", COLD): 40.0, ("tail_on_vcb", HOT): dropped}
+    summaries, misses = headroom.check_grid(*write_grid(tmp_path, changes))
+    assert bool(misses) == missed
+    if missed:
+        assert "39.99 at tt, 105 C, 3.15 V, V_REF 1.144 V over the full grid, 40 at best" in misses[0]
+
+
+@pytest.mark.parametrize("on_grid,off_grid,missed", [(10.0, 20.0, False), (20.0, 10.0, True)])
+def test_unequal_margins_in_both_orders(tmp_path, on_grid, off_grid, missed):
+    changes = {("tail_on_vcb", COLD): on_grid, ("tail_on_vcb", HOT): off_grid}
+    summaries, misses = headroom.check_grid(*write_grid(tmp_path, changes))
+    assert bool(misses) == missed
+    assert summaries[0]["found"] == (10.0 if not missed else 20.0)
+
+
+@pytest.mark.parametrize("on_grid,off_grid,missed", [(1, 0, False), (0, 1, True)])
+def test_greatest_state_count_in_both_orders(tmp_path, on_grid, off_grid, missed):
+    changes = {("tail_states", COLD): on_grid, ("tail_states", HOT): off_grid}
+    summaries, misses = headroom.check_grid(*write_grid(tmp_path, changes))
+    assert bool(misses) == missed
+    assert [miss.startswith("bench.tail_state_errors") for miss in misses] == [True] * missed
+
+
+@pytest.mark.parametrize("least,missed", [(COLD, False), (("hbt_wcs_res_bcs", -40.0, 2.85, 1.144), True)])
+def test_samples_must_sit_at_the_least(tmp_path, least, missed):
+    changes = {("tail_on_vcb", least): 40.0}
+    summaries, misses = headroom.check_grid(*write_grid(tmp_path, changes, MISMATCH_ROW))
+    assert [miss.startswith("tail_on_vcb_mismatch: samples at") for miss in misses] == [True] * missed
+
+
+SECOND_MISMATCH_ROW = MISMATCH_ROW.replace('"tail_on_vcb_mismatch"', '"tail_on_vcb_hot_mismatch"').replace(
+    'corners = ["hbt_wcs_res_bcs"]\nat = {temp = -40, vdd = 2.85, vref = 1.156}',
+    'corners = ["tt"]\nat = {temp = 105, vdd = 3.15, vref = 1.144}')
+
+
+@pytest.mark.parametrize("rows,missed", [(MISMATCH_ROW + SECOND_MISMATCH_ROW, False),
+                                         (SECOND_MISMATCH_ROW + MISMATCH_ROW, False), (SECOND_MISMATCH_ROW, True)])
+def test_one_of_several_sampled_rows_must_sit_at_the_least(tmp_path, rows, missed):
+    values, config = write_grid(tmp_path, {("tail_on_vcb", COLD): 40.0}, rows)
+    assert "tail_on_vcb_hot_mismatch" in config.read_text()
+    summaries, misses = headroom.check_grid(values, config)
+    assert [miss.startswith("tail_on_vcb_hot_mismatch") and "samples at tt, 105 C" in miss
+            for miss in misses] == [True] * missed
+
+
+def test_samples_without_a_nominal_row_fail(tmp_path):
+    values, config = write_grid(tmp_path, extra=MISMATCH_ROW.replace("tail_on_vcb_margin", "other_margin"))
+    summaries, misses = headroom.check_grid(values, config)
+    assert misses == ["bench.other_margin_mv: sampled rows tail_on_vcb_mismatch have no nominal row"]
+
+
+def test_grid_outside_the_full_grid_fails(tmp_path):
+    values, config = write_grid(tmp_path)
+    config.write_text(config.read_text().replace("temp = -40, vdd = 2.85, vref = [1.144, 1.156]",
+                                                 "temp = 27, vdd = 2.85, vref = [1.144, 1.156]", 1))
+    summaries, misses = headroom.check_grid(values, config)
+    assert misses == ["bench.tail_on_vcb_margin_mv: runs at hbt_wcs_res_bcs, 27 C, 2.85 V, V_REF 1.144 V, "
+                      "outside the full grid"]
+
+
+def test_grid_of_no_conditions_fails(tmp_path):
+    values, config = write_grid(tmp_path)
+    config.write_text(config.read_text().replace('corners = ["hbt_wcs_res_bcs"]', "corners = []", 1))
+    summaries, misses = headroom.check_grid(values, config)
+    assert misses == ["bench.tail_on_vcb_margin_mv: its rows run at no condition"]
+
+
+def test_samples_in_the_values_file_are_left_out(tmp_path):
+    values, config = write_grid(tmp_path)
+    with open(values, "a") as stream:
+        stream.write(f"tail_on_vcb,{where(COLD)} sample 3,5.0,mV,layout\n")
+    summaries, misses = headroom.check_grid(values, config)
+    assert misses == [] and summaries[0]["found"] == 100.0
+
+
+# BROKEN GRID INPUTS
+
+def test_missing_values_file_fails(tmp_path):
+    values, config = write_grid(tmp_path)
+    with pytest.raises(HeadroomError, match="no values file"):
+        headroom.check_grid(tmp_path / "none.csv", config)
+
+
+@pytest.mark.parametrize("line,message", [
+    ("tail_on_vcb,tt temp=-40 vdd=2.85,1.0,mV,layout", "unparsed condition"),
+    ("tail_on_vcb,tt temp=-40 vdd=2.85 vref=x,1.0,mV,layout", "unparsed condition"),
+    ("tail_on_vcb,tt temp=-40 vdd=2.85 cload=2,1.0,mV,layout", "does not give temp, vdd and vref"),
+    ("tail_on_vcb,tt temp=-40 vdd=2.85 vref=1.144 sample x,1.0,mV,layout", "unparsed sample"),
+    ("tail_on_vcb,tt temp=-40.0 vdd=2.85 vref=1.144,one,mV,layout", "value 'one' is not a number"),
+    ("tail_on_vcb,tt temp=-40.0 vdd=2.85 vref=1.144,nan,mV,layout", "is not finite"),
+    ("tail_on_vcb,tt temp=-40.0 vdd=2.85 vref=1.144", "wrong number of fields"),
+    ("tail_on_vcb,tt temp=-40.0 vdd=2.85 vref=1.144,1.0,mV,layout,x", "wrong number of fields"),
+    ("tail_on_vcb,tt temp=-40.0 vdd=2.85 vref=1.144,100.0,mV,layout", "twice"),
+])
+def test_garbled_values_fail(tmp_path, line, message):
+    values, config = write_grid(tmp_path)
+    with open(values, "a") as stream:
+        stream.write(line + "\n")
+    with pytest.raises(HeadroomError, match=message):
+        headroom.check_grid(values, config)
+
+
+def test_values_file_without_its_columns_fails(tmp_path):
+    values, config = write_grid(tmp_path)
+    values.write_text("name,value\nx,1\n")
+    with pytest.raises(HeadroomError, match="no row, where and value columns"):
+        headroom.check_grid(values, config)
+    values.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(HeadroomError, match="no nominal figures"):
+        headroom.check_grid(values, config)
+
+
+def test_values_lacking_a_condition_or_row_fail(tmp_path):
+    values, config = write_grid(tmp_path)
+    lines = values.read_text().splitlines()
+    values.write_text("\n".join(line for line in lines if not line.startswith(f"tail_on_vcb,{where(HOT)}")) + "\n")
+    with pytest.raises(HeadroomError, match="tail_on_vcb lacks 1 of the 16 conditions of the full grid"):
+        headroom.check_grid(values, config)
+    values.write_text("\n".join(line for line in lines if not line.startswith("tail_states,")) + "\n")
+    with pytest.raises(HeadroomError, match="no row tail_states"):
+        headroom.check_grid(values, config)
+
+
+HOT_ROW = """
+[[spec]]
+name = "tail_on_vcb_hot"
+figure = "bench.tail_on_vcb_margin_mv"
+min = 0
+corners = ["tt"]
+at = {temp = 105, vdd = 3.15, vref = 1.144}
+"""
+
+
+@pytest.mark.parametrize("other,differ", [(100.0, False), (99.0, True)])
+def test_rows_of_one_figure_must_agree(tmp_path, other, differ):
+    values, config = write_grid(tmp_path, extra=HOT_ROW)
+    lines = [line for line in values.read_text().splitlines() if line.startswith("tail_on_vcb,")]
+    copies = [line.replace("tail_on_vcb,", "tail_on_vcb_hot,") for line in lines]
+    copies[-1] = copies[-1].replace(",100.0,", f",{other},")
+    with open(values, "a") as stream:
+        stream.write("\n".join(copies) + "\n")
+    if differ:
+        with pytest.raises(HeadroomError, match="rows of bench.tail_on_vcb_margin_mv differ"):
+            headroom.check_grid(values, config)
+    else:
+        summaries, misses = headroom.check_grid(values, config)
+        assert misses == [] and summaries[0]["runs"] == 3
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda text: text.replace("at = {temp = -40, vdd = 2.85, vref = [1.144, 1.156]}\n", "", 1), "at must set temp, vdd and vref"),
+    (lambda text: text.replace("vref = [1.144, 1.156]", "vref = [1.144, 1.156], cload = 1", 1), "at must set temp, vdd and vref"),
+    (lambda text: text.replace("vdd = 2.85,", 'vdd = "high",', 1), "vdd is not a number"),
+    (lambda text: text.replace("vdd = 2.85,", "vdd = [],", 1), "vdd is not a number"),
+    (lambda text: text.replace('corners = ["hbt_wcs_res_bcs"]', 'corners = ["nokit_slow"]', 1), "no corner nokit_slow"),
+    (lambda text: text.replace("min = 0\n", "min = 0\nmax = 500\n", 1), "exactly one of min and max"),
+    (lambda text: text.replace('max = 0', 'min = 0', 1).replace('"bench.tail_state_errors"', '"bench.tail_on_vcb_margin_mv"', 1).replace("min = 0", "max = 0", 1), "from both sides"),
+    (lambda text: text.replace("[[corner]]", "[[other]]"), "no corner"),
+    (lambda text: text.replace("[[spec]]", "[[other_spec]]"), "no spec rows"),
+    (lambda text: text + "\n[[spec\n", "garbled configuration"),
+])
+def test_broken_configuration_fails(tmp_path, change, message):
+    values, config = write_grid(tmp_path)
+    text = config.read_text()
+    config.write_text(change(text))
+    assert config.read_text() != text
+    with pytest.raises(HeadroomError, match=message):
+        headroom.check_grid(values, config)
+
+
+def test_missing_configuration_fails(tmp_path):
+    values, config = write_grid(tmp_path)
+    with pytest.raises(HeadroomError, match="no configuration"):
+        headroom.check_grid(values, tmp_path / "none.toml")
+
+
+def test_grid_command_line(tmp_path, capsys):
+    values, config = write_grid(tmp_path, {("tail_on_vcb", COLD): 40.0})
+    assert headroom.main(["grid", str(values), str(config)]) == 0
+    assert "bench.tail_on_vcb_margin_mv: 40 at hbt_wcs_res_bcs, -40 C, 2.85 V, V_REF 1.156 V" in capsys.readouterr().out
+    values, config = write_grid(tmp_path, {("tail_on_vcb", HOT): 40.0})
+    assert headroom.main(["grid", str(values), str(config)]) == 1
+    assert "40 at tt, 105 C, 3.15 V, V_REF 1.144 V over the full grid" in capsys.readouterr().err
+    assert headroom.main(["grid", str(tmp_path / "none.csv"), str(config)]) == 1
+    assert "no values file" in capsys.readouterr().err
+
+
+def test_table_drops_a_trailing_zero_of_a_setting(tmp_path):
+    write_result(tmp_path / "bench" / "a", 0.05, "xqs", 1.35)
+    path = tmp_path / "bench" / "a" / headroom.RESULT_FILE
+    result = json.loads(path.read_text())
+    result["condition"].update(temp="105.0", vdd="3.15", vref="1.156")
+    path.write_text(json.dumps(result))
+    assert "a, 105 C, 3.15 V, V_REF 1.156 V" in headroom.table(tmp_path)

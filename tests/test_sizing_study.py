@@ -184,12 +184,27 @@ def test_headroom_config_holds_the_latch_bench_on_the_point(tmp_path):
     assert [spec["name"] for spec in data["spec"]] == list(study.HEADROOM_ROWS)
     assert data["corner"] == source["corner"]
     assert data["library"]["layout"] == "build/tmp/sizing_study_test/points/trial/gds/{cell}.gds"
-    assert data["library"]["cells"] == source["library"]["cells"]
+    assert data["library"]["cells"] == list(study.LIBRARY)
     assert data["library"]["schematic"] == "build/tmp/sizing_study_test/points/trial/spice/{cell}.spice"
     assert data["library"]["lef"] == ["build/tmp/sizing_study_test/points/trial/lef/{cell}.lef", "lef/cml_site.lef"]
     assert (data["kind"], data["kit"]) == (source["kind"], source["kit"])
     for spec in data["spec"]:
-        assert spec == next(entry for entry in source["spec"] if entry["name"] == spec["name"])
+        entry = next(entry for entry in source["spec"] if entry["name"] == spec["name"])
+        assert spec == {key: value for key, value in entry.items() if key not in ("corners", "reason", "at")} | {
+            "at": study.FULL_GRID}
+
+
+def test_headroom_config_runs_every_row_on_the_full_grid_and_the_staged_cells():
+    source = tomllib.loads(study.HEADROOM.read_text())
+    reduced = [row["name"] for row in source["spec"] if row["name"] in study.HEADROOM_ROWS and "corners" in row]
+    assert reduced, "the library's headroom rows run on a reduced grid"
+    path = study.headroom_config(design(), ROOT / "build" / "tmp" / "sizing_study_test")
+    data = tomllib.loads(path.read_text())
+    for row in data["spec"]:
+        assert "corners" not in row and "reason" not in row
+        assert row["at"] == {"temp": [-40, 105], "vdd": [2.85, 3.15], "vref": [1.144, 1.156]}
+    assert "cml_buf_1" in source["library"]["cells"]
+    assert "cml_buf_1" not in data["library"]["cells"]
 
 
 def test_headroom_config_without_the_bench_fails(tmp_path):

@@ -116,7 +116,7 @@ block-em: block
 	  $(foreach cell,$(CELLS),--lef lef/$(cell).lef --probes build/gds/$(cell).em.json)
 
 # The same check on the worst orderings of every row cell on the block's rows and grid (doc/block.rst).
-# It fails while the cells' Metal1 rail is 2.4 um wide (design review B1), so test does not run it yet.
+# It fails on the block's grid as drawn (design review B1), so test does not run it yet.
 block-orders: block
 	$(PYTHON) -m bottomrail.orderings --def $(BLOCK_DIR)/6_final.def \
 	  $(foreach cell,$(CELLS),--lef lef/$(cell).lef --probes build/gds/$(cell).em.json) \

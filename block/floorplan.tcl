@@ -90,21 +90,22 @@ $pin setPlacementStatus FIRM
 
 # POWER GRID
 # The rules are those of doc/row.rst, Rails, straps and EM. Metal1 rails of 2.4 um lie on every
-# row edge, over the cells' own rails, and Metal2 rails of 2.0 um over them, inside the band that
+# row edge, over the cells' own rails, and Metal2 rails of 2.1 um over them, inside the band that
 # the cells keep free of metal above Metal1. A Metal2 rail of 2.4 um would leave a router's wire on
 # the first track above the band (its edge 1.37 um from the row edge) short of the Metal2 space,
-# where the flip-flop's clock lines are reached. pdngen joins the two by one Via1 array along the
-# whole rail. TopMetal1 straps, one VCC and one VEE every 12.0 um, are joined to the Metal2 rails
-# by via stacks. At 2.48 um a strap holds two columns of TopVia1 (four cuts over a rail), enough
-# for the 3.84 mA that a stack can collect; at 1.64 um it holds one. The first pair starts 1.0 um
-# into the core, so that a strap of each supply lies within 6 um of every row end.
+# where the flip-flop's clock lines are reached, and one of 2.0 um holds a single row of TopVia1
+# under a strap. pdngen joins the two rails by one Via1 array along the whole rail. TopMetal1
+# straps, one VCC and one VEE every 12.0 um, are joined to the Metal2 rails by via stacks of 20
+# cuts of Via2 to Via4 and 4 of TopVia1, enough for the 3.84 mA that a stack can collect (design
+# review C7). The first pair starts 1.0 um into the core, so that a strap of each supply lies
+# within 6 um of every row end.
 add_global_connection -net VCC -pin_pattern {^VCC$} -power
 add_global_connection -net VEE -pin_pattern {^VEE$} -ground
 global_connect
 set_voltage_domain -name CORE -power VCC -ground VEE
 define_pdn_grid -name grid -voltage_domains CORE -pins TopMetal1 -starts_with POWER
 add_pdn_stripe -grid grid -layer Metal1 -width 2.4 -followpins
-add_pdn_stripe -grid grid -layer Metal2 -width 2.0 -followpins
+add_pdn_stripe -grid grid -layer Metal2 -width 2.1 -followpins
 add_pdn_stripe -grid grid -layer TopMetal1 -width 2.48 -spacing 1.64 -pitch 12.0 -offset 1.0 \
   -starts_with POWER
 add_pdn_connect -grid grid -layers {Metal1 Metal2}

@@ -44,7 +44,8 @@ SETTLE = 300e-12                         # s, after the last edge
 MAX_STEP = 1e-12                         # s
 SETTLED = 0.01                           # share of the swing an output may still move over the last TAIL
 TAIL = 50e-12                            # s
-HOLD_GAP = 150e-12                       # s, between the edges that set a latch's state
+HOLD_GAP = 100e-12                       # s, between the edges that set a latch's state
+CONSTRAINT_SETTLE = 200e-12              # s, after the last edge of a setup or hold run
 
 # CONSTRAINT SEARCH
 # Each round simulates POINTS offsets across the bracket in one ngspice run and keeps the two around
@@ -379,7 +380,7 @@ def flop_constraint_run(cell, levels, kind, rising_d, offset, clock_slew, data_s
     drives = {}
     drives.update(pair_drive(levels, cell.enable, clock + [(closing, clock_length, True)]))
     drives.update(pair_drive(levels, cell.data, data + [(data_mid - data_length / 2, data_length, rising_d)]))
-    stop = max(closing + clock_length, data_mid + data_length) + SETTLE
+    stop = max(closing + clock_length, data_mid + data_length) + CONSTRAINT_SETTLE
     return Run(drives, {output: LOADS[0] * 1e-12 for output in cell.outputs}, stop,
                dict(kind=kind, rising=rising_d, offset=offset, keep=rising_d if kind == "setup" else not rising_d,
                     clock_slew=clock_slew, data_slew=data_slew, ready=ready))
@@ -405,7 +406,7 @@ def constraint_run(cell, levels, kind, rising_d, offset, clock_slew, data_slew):
     drives = {}
     drives.update(pair_drive(levels, cell.enable, [(0.0, 0.0, True), (closing, clock_length, False)]))
     drives.update(pair_drive(levels, cell.data, [(0.0, 0.0, old), (data_mid - data_length / 2, data_length, new)]))
-    stop = max(closing + clock_length, data_mid + data_length) + SETTLE
+    stop = max(closing + clock_length, data_mid + data_length) + CONSTRAINT_SETTLE
     return Run(drives, {output: LOADS[0] * 1e-12 for output in cell.outputs}, stop,
                dict(kind=kind, rising=rising_d, offset=offset, keep=keep, clock_slew=clock_slew,
                     data_slew=data_slew))

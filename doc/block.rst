@@ -123,13 +123,14 @@ Power grid
 ----------
 
 The grid follows the rail and strap rules of doc/row.rst. Every row edge carries a Metal1 rail of
-2.4 um over the cells' own rails and a Metal2 rail of 2.0 um over that, inside the band that the
-cells keep free of metal above Metal1. At 2.4 um the Metal2 rail left the router's wire on the
-first track above the band (its edge 1.37 um from the row edge) 0.165 um from the rail, short of
-the Metal2 space, where it reached the clock line of ``cml_dff_1``. pdngen joins the two layers by one Via1 array along the
-whole rail, 5 cuts across and one column per site. TopMetal1 straps, one VCC and one VEE every
-12.0 um, run over the whole core and are the block's supply pins. Where a strap crosses a rail of
-its own supply, a via stack joins it to the Metal2 rail.
+2.4 um over the cells' own rails and a Metal2 rail of 2.1 um over that, inside the band that the
+cells keep free of metal above Metal1. At 2.4 um the Metal2 rail left the router's wire on the first
+track above the band (its edge 1.37 um from the row edge) 0.165 um from the rail, short of the
+Metal2 space, where it reached the clock line of ``cml_dff_1``. At 2.0 um it held only one row of
+TopVia1 under a strap. pdngen joins the two layers by one
+Via1 array along the whole rail, 4 cuts across and one column per site. TopMetal1 straps, one VCC
+and one VEE every 12.0 um, run over the whole core and are the block's supply pins. Where a strap
+crosses a rail of its own supply, a via stack joins it to the Metal2 rail.
 
 .. list-table::
    :header-rows: 1
@@ -137,29 +138,31 @@ its own supply, a via stack joins it to the Metal2 rail.
    * - Item
      - Value
    * - Rails
-     - Metal1 of 2.4 um and Metal2 of 2.0 um, on the five row edges (VEE at 5.04, 38.64 and
+     - Metal1 of 2.4 um and Metal2 of 2.1 um, on the five row edges (VEE at 5.04, 38.64 and
        72.24 um, VCC at 21.84 and 55.44 um)
    * - Joining the rail layers
-     - one Via1 array of 5 by 189 cuts along each rail, 0.48 um pitch
+     - one Via1 array of 4 by 189 cuts along each rail, 0.48 um pitch
    * - Straps
      - TopMetal1, 2.48 um wide, 1.64 um apart in each pair, 12.0 um pitch for each supply
    * - Strap centres
      - VCC at 5.80 + 12 k um, VEE at 9.92 + 12 k um (k = 0 to 7)
    * - Via stack on a rail
-     - 25 cuts (5 by 5) of each of Via2 to Via4, 4 cuts (2 by 2) of TopVia1
+     - 20 cuts (4 by 5) of each of Via2 to Via4, 4 cuts (2 by 2) of TopVia1
    * - Farthest row end from a strap
      - 5.72 um (VCC, right end), under the 6 um of design review C6
 
-The straps are 2.48 um wide, not the 1.64 um first planned, because a 1.64 um strap holds only one
-column of TopVia1 (2 cuts over a rail, 2.24 mA at 80 %). A stack can collect 3.84 mA from both
-sides of a shared rail (design review C7), and four cuts hold 4.48 mA.
+The straps are 2.48 um wide, not the 1.64 um first planned, so that they hold two columns of
+TopVia1. pdngen draws each stack inside the 2.48 by 2.1 um crossing of strap and Metal2 rail, which
+holds two rows of TopVia1 with the kit's TopMetal1 enclosure of 0.42 um (2.0 um held one). Every
+stack holds 4 TopVia1 cuts, 4.48 mA at 80 %, over the 3.84 mA that a stack can collect from both
+sides of a shared rail (design review C7).
 
-The Metal2 rail was added for design review B1. A Metal1 rail alone carries the whole pile-up of
-the entries near a strap, up to 3.6 mA against its 1.92 mA where followers and bias cells face each
-other across a shared rail. Beside Metal2 it carries 34 to 54 % of the flow, by the ratio of the
-two sheets, but next to an entry it still carries most of that entry's current until the Via1
-columns hand it up. Metal2 blocks vertical signal wires across the row edges, so the router
-crosses the rows on Metal4.
+The Metal2 rail was added for design review B1. A Metal1 rail alone carries the whole pile-up of the
+entries near a strap, up to 3.6 mA against its 1.92 mA where followers and bias cells face each
+other across a shared rail. Beside Metal2 it carries 38 to 59 % of the flow, by the ratio of the two
+sheets at the five sets of values below, but next to an entry it still carries most of that entry's
+current until the Via1 columns hand it up. Metal2 blocks vertical signal wires across the row edges,
+so the router crosses the rows on Metal4.
 
 VB is a signal net of the netlist. Abutted cells share their VB line, and the router joins the VB
 pins of every cell across the rows.
@@ -187,16 +190,17 @@ the ratio of the two sheets, so we solve five sets of values and take the larges
 - typical Metal1 with maximum Metal2 at 105 C, typical vias;
 - maximum Metal1 at 105 C with typical Metal2 and vias.
 
-The check holds every segment of each layer to its current (1.92 mA for Metal1 and 3.84 mA for
-Metal2 at 2.0 um), every Via1 column and every via level of each stack to its cuts, and each strap
-to the sum of its stacks. It requires a feed point within 6 um of every rail end, and it computes
-the VEE drop from the bias cell's R_DEG foot to every tail's R_DEG foot and holds it to the 5 mV of
-the row template. The straps are taken as ideal, and both loads of a latch are counted at the full
-tail current, which overstates the load side. A block whose rails are Metal1 alone is solved at the
-first three sets only.
+The check holds every segment of each layer to its current (1.92 mA for Metal1 at 2.4 um and 3.36 mA
+for Metal2 at 2.1 um), every Via1 column and every via level of each stack to its cuts, and each
+strap to the sum of its stacks. It requires a feed point within 6 um of every rail end, and it
+computes the VEE drop from the bias cell's R_DEG foot to every tail's R_DEG foot and holds it to the
+5 mV of the row template. The straps are taken as ideal, and both loads of a latch are counted at
+the full tail current, which overstates the load side. A block whose rails are Metal1 alone is
+solved at the first three sets only.
 
-The smallest margins of the routed block (``make block-em`` on the four-row block with the
-flip-flop and the buffers, the tree after f69fb24):
+The smallest margins of the routed block come from the command of ``make block-em`` on
+``build/block/6_final.def``, the four-row block with the flip-flop and the buffers and the 2.1 um
+Metal2 rail (the tree of the landing after 5f09a12):
 
 .. list-table::
    :header-rows: 1
@@ -205,19 +209,22 @@ flip-flop and the buffers, the tree after f69fb24):
      - Figure
      - Limit
    * - Metal1 of the VCC rail at y = 55.44 um, x = 44.40 to 44.64 um
-     - 1.521 mA
+     - 1.481 mA
      - 1.92 mA
    * - Metal2 of the VCC rail at y = 55.44 um, x = 41.80 to 42.00 um
-     - 1.434 mA
-     - 3.20 mA
-   * - Via1 column of the VEE rail at y = 38.64 um, x = 65.52 um
-     - 0.123 mA
-     - 1.60 mA
+     - 1.418 mA
+     - 3.36 mA
+   * - Via1 column of the VEE rail at y = 38.64 um, x = 65.52 um (4 cuts)
+     - 0.124 mA
+     - 1.28 mA
+   * - Via stack of the VCC rail at y = 55.44 um, x = 53.80 um (4 TopVia1 cuts)
+     - 1.516 mA
+     - 4.48 mA
    * - VCC row ends at x = 95.52 um
      - 5.72 um to the last strap
      - 6 um
    * - VEE drop from XBIAS to the tail of XMUX, maximum at 105 C
-     - 2.90 mV
+     - 2.34 mV
      - 5 mV
 
 The three-row block before the flip-flop and the buffers gave 1.071 mA on Metal1 and 2.05 mV with
@@ -234,8 +241,8 @@ Worst orderings
 ---------------
 
 A placement that passes says nothing of the next one, so ``make block-orders`` runs the same check
-on a fixed list of the worst orderings of every row cell on the block's own rows and grid, and on
-the placed block. The list comes from the entry currents in the cells' EM probes:
+on a fixed list of bad orderings of every row cell on the block's own rows and grid, and on the
+placed block. The list comes from the entry currents in the cells' EM probes:
 
 - for each rail, every cell once, by its largest entry on that rail, greatest first, each mirrored
   so that the largest entries of a pair face each other, placed from the row's start, and the same
@@ -251,10 +258,11 @@ has no probes yet is stood in for by cells that do: ``cml_dff_1`` by two ``cml_l
 side, ``cml_buf_1`` by ``cml_mux2_1``. The VEE drop is checked on the placed block only, because it
 depends on where the bias cell sits, and the floorplan fixes that.
 
-The list is conservative in one respect: a pattern with ``cml_bias`` puts a bias cell in every
-row, and the block holds one. The figures below are from ``make block-orders`` with the probes of
-all six row cells, 34 patterns and 851 placements each, on the three-row block with a 2.4 um Metal2
-rail, and the last row on the four-row block as drawn now:
+A pattern with ``cml_bias`` puts a bias cell in every row, and the block holds one. The figures
+below are from ``make block-orders`` with the probes of all six row cells, 34 patterns and 851
+placements each. The first three rows are earlier runs on the three-row block. The last two are the
+command of ``make block-orders`` on ``build/block/6_final.def`` of the tree after 5f09a12, as routed
+and with its Metal1 followpins set to 3.6 um.
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +271,7 @@ rail, and the last row on the four-row block as drawn now:
      - Worst rail current
      - Limit
      - Placements that fail
-   * - Metal1 rails of 2.4 um alone, as before design review B1
+   * - Metal1 rails of 2.4 um alone, three rows, as before design review B1
      - 3.596 mA (``cml_ef_1 | cml_bias``, VEE)
      - 1.92 mA
      - 753
@@ -271,25 +279,67 @@ rail, and the last row on the four-row block as drawn now:
      - 2.281 mA (VEE descending, mirrored)
      - 1.92 mA
      - 273
-   * - Metal1 rails of 3.6 um and Metal2 rails of 2.4 um
+   * - Metal1 rails of 3.6 um and Metal2 rails of 2.4 um, three rows
      - 2.465 mA (VEE descending, mirrored)
      - 2.88 mA
      - 0
-   * - Metal1 rails of 2.4 um and Metal2 rails of 2.0 um, four rows, as drawn now
-     - 2.390 mA (VEE descending, mirrored)
+   * - Metal1 rails of 2.4 um and Metal2 rails of 2.1 um, four rows, as drawn now
+     - 2.350 mA (VEE descending, mirrored)
      - 1.92 mA
-     - 360
+     - 334
+   * - Metal1 rails of 3.6 um and Metal2 rails of 2.1 um, four rows
+     - 2.532 mA (``cml_bias | cml_bias`` mirrored)
+     - 2.88 mA
+     - 0
 
-The first row is the same run on the routed DEF of the same placement before the change, and the
-last on the routed DEF with its Metal1 followpins set to 3.6 um. Every failing placement of the
-grid as drawn fails on Metal1 of a shared rail, beside a pile-up of follower entries (1.15 and
-1.3 mA each, doubled by the other row) or of bias cells in both rows. No rail drawn by the block
-alone holds it. A scratch solve outside the project, with an upper rail and stacks of no
-resistance, still put 1.86 mA on Metal1 beside two pairs of facing follower feet at maximum
-resistance and 105 C, because the current must cross the Via1 columns first. The grid as drawn
-therefore leaves design review B1 open, and the cells' Metal1 rail must widen.
-``tests/test_block_em.py`` keeps the old grid as a case that must fail, the grid as drawn as an
-expected failure, and the 3.6 um rail as a case that must pass.
+The first row is the same run on the routed DEF of the same placement before the change. Every
+failing placement of the grid as drawn fails on Metal1 of one of the three shared rails (a count
+of all faults of that run's placements, made outside the project). Every failing pattern holds a
+follower or a bias cell except ``cml_buf_1 | cml_buf_1``, whose 5 failing placements of 50 reach
+1.987 mA. A scratch solve outside the project, with an upper rail and stacks of no resistance,
+still put 1.86 mA on Metal1 beside two pairs of facing follower feet at maximum resistance and
+105 C, because the current must cross the Via1 columns first. The grid as drawn therefore leaves
+design review B1 open, and the cells' Metal1 rail must widen.
+
+With the Metal1 rail at 3.6 um no placement of the list fails; its nearest item is 0.879 of the
+limit. With the 2.0 um Metal2 rail of an earlier version of this landing, whose stacks held two
+TopVia1 cuts, the nearest item was a stack at 0.928.
+
+The list does not hold the worst placements (design review Y1). It fills each row with repeated
+pairs or with one sorted run from a row end, and it misses groups of a few cells beside empty
+sites. Two such groups fail the 3.6 um rail, with nothing else in the block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells, in two rows that share a rail
+     - Item, maximum at 105 C
+     - Figure
+     - Limit
+   * - Two ``cml_ef_1`` at x = 37.92 and 66.72 um in ROW_0 and in ROW_1
+     - Metal1 of the VCC rail at y = 21.84 um, x = 44.880 to 45.115 um
+     - 2.884 mA
+     - 2.88 mA
+   * - ``cml_ef_1`` at x = 4.80 um and a mirrored ``cml_bias`` at x = 33.60 um, in ROW_1 and in
+       ROW_2
+     - Metal1 of the VEE rail at y = 38.64 um, x = 39.770 to 40.080 um
+     - 3.149 mA
+     - 2.88 mA
+
+Both figures are from the command of ``make block-em`` on the routed DEF with 3.6 um Metal1
+followpins and these cells alone, and ``tests/test_block_em.py`` gives the same on the floorplan's
+own DEF. The second group puts a bias cell in each of two rows, as the list's patterns do. A 3.6 um
+Metal1 rail therefore does not hold every ordering, and the width that design review B1 needs is
+not known until the list, or a search for the worst placement of each rail segment, takes in such
+groups. The cells as built cannot take a 3.6 um rail either (design review Y3).
+
+``tests/test_block_em.py`` takes its grid from the floorplan step itself, ``block/floorplan.tcl``
+run in OpenROAD with the inputs that ``make block`` gives it, as drawn and with the Metal1 rail at
+3.6 um. It holds the widths and cut arrays of the table in Power grid, so a floorplan that draws
+another grid fails the test until this document follows. The test keeps the old grid as a case
+that must fail and the two groups above as cases that must fail the 3.6 um rail. The list on the
+grid as drawn, the list on the 3.6 um rail (whose nearest item is above the test's 0.9 of a limit)
+and a list that holds a placement as bad as each group are expected failures.
 
 Checks of the block
 -------------------
@@ -314,7 +364,7 @@ Checks of the block
      - pass, 5 rails and 16 straps; 4 rails before
    * - EM of the worst orderings on the block's grid
      - ``make block-orders``, not part of ``make test``
-     - fails, 360 of 851 placements (above); 273 with the three-row block and a 2.4 um Metal2
+     - fails, 334 of 851 placements (above); 273 with the three-row block and a 2.4 um Metal2
        rail
    * - The kit's KLayout LVS (``run_lvs.py``), not part of CI
      - run once on ``build/block/6_final.gds``, outside CI

@@ -28,47 +28,54 @@ its outputs were written)::
    * - Tool check and installs (venv with pytest), layouts, LEF, EM probes, extraction
      - 5
      - 33 s
-   * - Characterisation of the four cells at tt and slow (``make lib``, 61bb0a2)
+   * - Characterisation of the six cells at tt and slow (``taskset -c 0,1 make lib`` on the tree of
+       this landing, with the shorter setup and hold runs)
      - 20
-     - 516 s wall on 2 cores (170 s at tt, 346 s at slow), about 17 core-minutes; the slow corner
-       takes twice as long, mostly in the setup and hold searches of the latch
-   * - pytest (1721 pass and 8 are listed misses at 61bb0a2; 1434 and 12 at the sizing step)
+     - 541 s wall (165 s at tt, 376 s at slow), 16 minutes of user CPU; 671 s in the clean-clone
+       run at 5f09a12 before the runs were shortened; four cells took 516 s at 61bb0a2. The slow
+       corner takes twice as long, mostly in the setup and hold searches of the latch and the
+       flip-flop
+   * - pytest (2143 pass and 10 are listed misses at 5f09a12; 1721 and 8 at 61bb0a2)
      - 3
-     - 170 s
+     - 249 s at 5f09a12, of which about 45 s are the block EM tests that run the floorplan step;
+       170 s at 61bb0a2
    * - EM check of the four cells, level and EM checks of the block
      - (in the above)
      - 2 s
    * - OpenROAD block and GDS merge (``make block``)
      - 6
-     - 95 s wall, 180 s of CPU (3.0 core-minutes), most of it in the detailed router's pin
-       access
+     - about 120 s wall at 5f09a12 with four rows, the flip-flop and the buffers; 95 s wall and
+       180 s of CPU with three rows, most of it in the detailed router's pin access
    * - ``signoff run`` of the cells (drc, lvs, pex, lef, original, abutment, routed block,
        logic, liberty and arcs at tt and slow, the tail-current bench of ``cml_bias`` in place of
        its logic, the divide-by-2 and tail-current spec rows at tt and slow, rebuilt, three faults)
      - 40
-     - 198 s wall with logic, liberty and arcs (61bb0a2, arcs alone 164 s); 120 s with the
+     - 336 s wall at 5f09a12 with six cells, the flip-flop divider and limiter spec rows (arcs
+       280 s, spec 296 s, side by side); 198 s with four cells at 61bb0a2; 120 s with the
        tail-current bench and its fault; 95 s at the sizing step
-   * - Headroom bench, ``signoff run signoff/headroom.toml`` (drc, lvs, pex and lef again,
-       216 DC sweeps over the corners, 120 mismatch samples, the planted select swap)
+   * - Headroom bench, ``signoff run signoff/headroom.toml`` (drc, lvs, pex and lef again, the
+       reduced grid of doc/headroom.rst, 150 mismatch samples, the planted select swap)
      - 5
-     - 379 s wall at 61bb0a2; 316 s wall at the sizing step; 254 s wall and 431 s of CPU before it
+     - 221 s wall at 5f09a12 with six cells on the reduced grid; 379 s wall at 61bb0a2 with four
+       cells on the full grid; 316 s wall at the sizing step
    * - ``signoff run signoff/demo.toml`` (drc, lvs, pex of the block, the supply bench at three
        corners)
      - 18 with its later benches
-     - 27 s wall
+     - 31 s wall at 5f09a12; 27 s before
    * - Whole ``.ci/run``
      -
-     - 1420 s for ``make test`` (23:40 for the whole run, 2217 s of user CPU) with the
-       characterisation (61bb0a2); 779 s (12:59) with the tail-current bench (eb7b5fc);
+     - 1668 s for ``make test`` (27:48 for the whole run, 2743 s of user CPU) with the flip-flop
+       and the buffer (5f09a12); 1420 s (23:40, 2217 s of user CPU) with the characterisation
+       (61bb0a2); 779 s (12:59) with the tail-current bench (eb7b5fc);
        711 s and 1191 s of CPU at the sizing step (877e29c); 570 s with the
        first part of the sizing study, 558 s wall and 952 s of CPU at the review repairs, 470 s
        and 835 s at the routed block
 
-The headroom stage uses about 7 core-minutes against the plan's 5. Each DC sweep of an extracted
-cell with ``cml_bias`` and a follower takes about 1.2 core-seconds. The mismatch rows (4 rows, 90
-sweeps, since rows on one bench and condition share their runs) cost about 2 core-minutes, and
-the planted fault reruns the 72 conditions of the row it must fail. The stage grows by about
-1.5 core-minutes with each cell added to the bench.
+The headroom stage runs on the reduced grid, which a full-grid run shows to hold every row's
+least (doc/headroom.rst), and still uses about 6 core-minutes against the plan's 5. Each DC sweep of
+an extracted cell with ``cml_bias`` and a follower takes about 1.2 core-seconds, and a flip-flop
+sweep about 3. The mismatch samples (150 of its 246 sweeps) dominate the stage, which the
+reduction does not touch, and the planted fault reruns the conditions of the row it must fail.
 
 The sizing study (``make sizing``, doc/sizing.rst) is not a CI stage. Its first run on the sized
 library took 886 s of wall time on 8 cores and 81 minutes of CPU, about 41 minutes on two cores;
@@ -79,11 +86,11 @@ Stages not built yet
 --------------------
 
 The critical charge at I_U (11 core-minutes) and the demonstrator's dividing benches (18) come
-with their steps of the plan. Characterisation and the cells' sign-off grow with each cell, by
-about 3 core-minutes for a cell of one tail. The block flow grows with each cell that joins the
-block, mostly in pin access. CI takes about 39 core-minutes now (make test 1420 s on two cores);
-with the two stages still to come that gives about 68 core-minutes, 34 minutes on two cores,
-before the seven cells still to come. The headroom bench would grow by about
-10 core-minutes with the seven cells still to come, which puts the total near 59 minutes. Before
-that, the bench must run its full grid of conditions only where a margin is within reach of its
-limit, which the design review asks to be shown from monotonic behaviour first (finding S7).
+with their steps of the plan. Characterisation, the cells' sign-off and the headroom bench grow
+with each cell, by about 3, 2 and 1 core-minutes for a cell of one tail, and a flip-flop costs
+about twice that. The block flow grows with each cell that joins the block, mostly in pin access.
+CI takes about 48 core-minutes now (make test 1668 s on two cores, 5f09a12). With the two stages
+still to come that gives about 77 core-minutes, 39 minutes on two cores, and the five cells still
+to come (the XOR, the 4:1 tree, the static input cell, the termination and the driver) add about
+25 more, near 51 minutes on two cores. Before they land, the characterisation grid and the
+mismatch samples of the headroom bench are where the stage times must come down.

@@ -487,12 +487,12 @@ rerun from it. Its resistances are those of the SG13G2 process specification, Se
        the same eight cells, 1891 fail the EM model. The first-fit packing that the place step
        starts from fails at 2.33 mA before ``improve_placement`` moves it.
      - high
-     - A Metal2 rail of 2.0 um over every Metal1 rail, joined by a Via1 array along it, with
+     - A Metal2 rail of 2.1 um over every Metal1 rail, joined by a Via1 array along it, with
        IREF entering on Metal2 from the die's side so that it crosses no rail. It holds the
-       placed block with the flip-flop and buffers, but not every ordering: the cells' Metal1
-       rail must still widen (3.6 um under a Metal2 rail holds every ordering at 0.86 of its
-       limit). A Metal2 rail of 2.4 um left the router's wire to the flip-flop's clock line short
-       of the Metal2 space, so it is 2.0 um wide.
+       placed block with the flip-flop and buffers, but not every ordering, and the width the
+       cells' Metal1 rail needs is not known yet (findings Y1 and Y3). A Metal2 rail of 2.4 um
+       left the router's wire to the flip-flop's clock line short of the Metal2 space, and one of
+       2.0 um holds only two TopVia1 cuts under a strap.
      - Open, pending as review:B1. ``make block-em`` passes the placed block; ``make
        block-orders`` and ``tests/test_block_em.py`` run the block EM model on the worst
        orderings of every row cell, and fail until the cells' rail widens.
@@ -655,3 +655,87 @@ where stated. Figures marked as measured come from those decks, which are not in
      - At least 80 % of 2ΔV for division, the notch defined, and the tolerance stated.
      - doc/sizing.rst defines the notch on Q - Q_N and gives each point's tail current. The
        division bound and the tolerance are open as review:Z11.
+
+Review of the flip-flop and the buffer
+--------------------------------------
+
+The flip-flop and the buffer landed with their Liberty, the flip-flop divider and limiter benches,
+both cells in the routed block on four rows with a Metal2 rail over every Metal1 rail, the
+worst-ordering check of the block grid, the reduced grid of the headroom bench and the sizing
+document's mends. One reviewer who had no part in them read the issue, the plan and the change,
+and ran its own decks on the extracted cells, the block EM model on its own placements and
+layout measurements of the built cells. It did not run sign-off, a fresh characterisation, the
+division-limit ladders or the full headroom grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The fixed list of worst orderings misses the worst placements, because it fills each row
+       with repeated pairs or runs one sorted list from a row end, and neighbours on both sides
+       take back part of a segment's current. Two ``cml_ef_1`` in each of two rows sharing the
+       VCC rail at y = 21.84 um (x = 37.92 and 66.72 um), nothing else, put 2.985 mA on a 3.6 um
+       Metal1 rail against 2.88 mA, while the list passes that rail at 0.928 of its limit. With
+       one ``cml_bias`` beside a follower in each row the VEE rail carries 3.237 mA.
+     - high
+     - Groups of one to three cells beside empty sites in the list, or the worst placement per
+       rail segment found directly (a segment's current is linear in the entries); then the
+       rail of design review B1 sized again, since 3.6 um is not enough.
+     - ``tests/test_block_em.py`` holds the two-follower placement as a case that fails the
+       limit, and the check that the list holds a placement as bad as it as a listed miss. Open
+       as review:B1.
+   * - Y2
+     - The grid of the block EM tests and of doc/block.rst was not the one the floorplan draws
+       after the Metal2 rail went from 2.4 to 2.0 um: the routed DEF holds Via1 arrays of 4 by
+       189, Via2 to Via4 arrays of 4 by 5 and two TopVia1 cuts (2.24 mA), where the tests and the
+       document held 5 by 189, 5 by 5 and four cuts. The list then gives 2.391 mA on the block's
+       2.4 um Metal1 rail, not 2.28 mA.
+     - medium
+     - The Metal2 rail is 2.1 um wide, which holds 4 TopVia1 cuts (4.48 mA) again. The tests take
+       the grid from the floorplan step itself, and the document's figures come from runs on the
+       routed DEF.
+     - ``tests/test_block_em.py`` and doc/block.rst (Power grid, Worst orderings).
+   * - Y3
+     - The cells as built cannot take a 3.6 um Metal1 rail, which reaches 1.8 um into the cell:
+       the clock lines of ``cml_dff_1`` run on Metal1 at y = 1.47 to 1.77 um, an internal wire
+       of ``cml_buf_1`` at 1.61 to 2.41 um, and Y and Y_N of ``cml_ef_1`` at 14.50 to 15.30 um
+       under a VCC rail that would start at 15.00 um.
+     - medium
+     - A rail band the cells keep clear for the rail that design review B1 needs, set in the row
+       template before more cells are drawn, and the three cells' wires moved out of it.
+     - Open as review:B1, with the row template's band.
+   * - Y4
+     - The setup and hold of ``cml_dff_1`` are taken where the flip-flop just stores the data,
+       not where CLK to Q is still on time. At tt with 40 ps edges and 1 fF, D rising 3.6 ps
+       before CLK (the Liberty's setup) is stored but CLK to Q is 30.7 ps against 7.7 ps in the
+       table, and 10 % of push-out is reached only with D about 13.5 ps early. At the hold, Q -
+       Q_N dips from 205 to 67 mV.
+     - high
+     - Setup at a bound on CLK to Q push-out and hold at a bound on the disturbance of Q, for the
+       flip-flop and the latch, and a test that runs a cell at its Liberty setup and checks CLK
+       to Q against the table. Sign-off's constraint check wants the cell disturbed 30 % short
+       of the constraint, so the new definition must be shown to pass it.
+     - Open as review:Y4. The present values pass sign-off's setup and hold items, which test
+       that the cell stores at the constraint and is disturbed 30 % short of it.
+   * - Y5
+     - The datasheet of ``cml_buf_1`` gave its level shift as 0.85 V, while the extracted cell
+       gives 0.876 V at tt and 0.896 V at slow, near the top of the 0.80 to 0.90 V window of
+       finding P1, and its bench ran in no configuration.
+     - medium
+     - The bench ``buf`` joins ``signoff/cells.toml`` with rows on the level shift (0.80 to
+       0.90 V) and the tail current, and the datasheet gives the measured figures.
+     - Spec rows ``buf_level_shift`` and ``buf_tail`` at tt and slow; the mismatch row of the
+       buffer's tail stays open as headroom:spec:buf_on_vcb_cold_mismatch.
+
+The reviewer also noted, without a failing case, that equal limits do not show the flip-flop to
+be no slower than two latches (doc/sizing.rst reports it 4.7 to 5.5 % slower, with its
+master-to-slave wiring against none in the latch pair's bench), that the reduced headroom grid is
+compared with its full-grid fixture only through that fixture, so a later cell change that moves
+the margins is not caught until the fixture is renewed, that the flip-flop's Verilog model starts
+unknown as a flip-flop without reset does, and that the limiter bench holds one input point.

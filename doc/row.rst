@@ -173,8 +173,9 @@ of both rows over one full strap pitch when those contacts crowd towards it, whi
   within half a strap pitch (6 um) of every row end.
 - Each strap's via stack collects up to 2 x 0.08 mA/um x 12 um = 1.92 mA from each side, 3.84 mA
   in all. At 80 % that needs at least 12 cuts of each of Via1 to Via4 (0.4 mA per cut) and 4 cuts
-  of TopVia1 (1.4 mA per cut). The straps are TopMetal1 2.48 um wide, which holds 25 cuts of each
-  of Via1 to Via4 and 4 of TopVia1 over a 2.4 um rail. A 1.64 um strap holds only 2 of TopVia1.
+  of TopVia1 (1.4 mA per cut). The straps are TopMetal1 2.48 um wide, which holds 20 cuts of each
+  of Via2 to Via4 and 4 of TopVia1 over the block's 2.1 um Metal2 rail (doc/block.rst). A 1.64 um
+  strap, or a Metal2 rail of 2.0 um, holds only 2 of TopVia1.
 
 The EM check (``make em``, ``bottomrail/em.py``) measures what each cell draws, from its built GDS,
 at the places where its generator records a current (EM probes): the width of a wire across its

@@ -385,14 +385,13 @@ The ladders ran on the spec rows' bench of the latch pair and on the same bench 
 divider's own self-oscillating frequency. There were four runs, one for each divider and corner,
 of this form::
 
-   signoff sim sizing.toml divider_clock --corner tt -j 2 --at fclk=10.0G,12.9G,...,64.6G
-   signoff sim sizing.toml dff_divider_clock --corner slow -j 2 --at fclk=10.0G,12.1G,...,48.5G
+   signoff sim signoff/cells.toml divider_clock --corner tt -j 2 --at fclk=10.0G,12.9G,...,64.6G
+   signoff sim signoff/cells.toml dff_divider_clock --corner slow -j 2 --at fclk=10.0G,12.1G,...,48.5G
 
-``sizing.toml`` is a scratch configuration (``probe_sizing``) that holds the cells of
-``signoff/cells.toml`` with ``cml_dff_1`` and ``cml_buf_1``, on their extracted netlists, and the
-benches ``divider_clock``, ``divider_free``, ``dff_divider_clock``, ``dff_divider_free`` and
-``limiter``. Every run in this section and the two below is of the working tree on top of commit
-f69fb24. The ladders stand on the self-oscillating frequencies of the runs in The flip-flop:
+The runs used a copy of ``signoff/cells.toml`` under another name, with the same cells,
+extracted netlists and benches (``divider_clock``, ``divider_free``, ``dff_divider_clock``,
+``dff_divider_free`` and ``limiter``), on the tree that commit f3b3db9 holds. Every run in this
+section and the two below is of that tree. The ladders stand on the self-oscillating frequencies of the runs in The flip-flop:
 32.319 and 25.462 GHz for the latch pair, and 30.536 and 24.265 GHz for the flip-flop, at tt and
 slow.
 
@@ -614,7 +613,7 @@ and limits.
      - 3.811
 
 The figures are from ``signoff sim`` of the four benches at each corner, with a scratch
-configuration (``probe15``) that holds the same cells and benches as ``probe_sizing``. In the
+configuration holding the same cells and benches as ``signoff/cells.toml``. In the
 latch pair's bench the master and slave are joined by the deck's own nets, with no wiring, while
 the flip-flop's master-to-slave links (MQ and MQ_N) carry 8.0 and 9.7 fF of extracted wiring.
 The flip-flop self-oscillates 5.5 % slower than the latch pair at tt and 4.7 % slower at slow,
@@ -649,7 +648,7 @@ from which every longer one divides.
      - 1
      - none, 71, 36, 44
 
-The runs are ``signoff sim sizing.toml limiter --corner tt -j 2`` and the same with
+The runs are ``signoff sim signoff/cells.toml limiter --corner tt -j 2`` and the same with
 ``--corner slow``. The dip is the notch of ``bottomrail/waveform.py`` on each chain's Q - Q_N in
 the same runs' waveforms, a dip toward the other level at the input crossing inside every
 plateau. Without a stage the slow divider's output runs at twice the input frequency instead of

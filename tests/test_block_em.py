@@ -2,6 +2,8 @@ import io
 import json
 import os
 import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -912,36 +914,42 @@ def test_a_single_rail_keeps_three_corners(tmp_path):
 from bottomrail import orderings  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 STAND_INS = {"cml_dff_1": ["cml_latch_1", "cml_latch_1"], "cml_buf_1": ["cml_mux2_1"]}
-PLACED = [("XBIAS", "cml_bias", 4.80, 5.04, "N"), ("XEF1", "cml_ef_1", 37.44, 38.64, "N"),
-          ("XEF2", "cml_ef_1", 66.24, 38.64, "FN"), ("XM1", "cml_latch_1", 37.44, 21.84, "S"),
-          ("XM2", "cml_latch_1", 4.80, 21.84, "S"), ("XMUX", "cml_mux2_1", 4.80, 38.64, "N"),
-          ("XS1", "cml_latch_1", 59.04, 5.04, "N"), ("XS2", "cml_latch_1", 26.40, 5.04, "N")]
+PLACED = [("XBIAS", "cml_bias", 4.80, 5.04, "N"), ("XDIV1", "cml_dff_1", 26.40, 5.04, "N"),
+          ("XEF1", "cml_ef_1", 37.44, 38.64, "N"), ("XEF2", "cml_ef_1", 66.24, 38.64, "FN"),
+          ("XLIM1", "cml_buf_1", 48.00, 55.44, "S"), ("XLIM2", "cml_buf_1", 26.40, 55.44, "S"),
+          ("XM2", "cml_latch_1", 4.80, 38.64, "FN"), ("XMUX", "cml_mux2_1", 37.44, 21.84, "FS"),
+          ("XS2", "cml_latch_1", 4.80, 21.84, "S")]
+OLD_PLACED = [("XBIAS", "cml_bias", 4.80, 5.04, "N"), ("XEF1", "cml_ef_1", 37.44, 38.64, "N"),
+              ("XEF2", "cml_ef_1", 66.24, 38.64, "FN"), ("XM1", "cml_latch_1", 37.44, 21.84, "S"),
+              ("XM2", "cml_latch_1", 4.80, 21.84, "S"), ("XMUX", "cml_mux2_1", 4.80, 38.64, "N"),
+              ("XS1", "cml_latch_1", 59.04, 5.04, "N"), ("XS2", "cml_latch_1", 26.40, 5.04, "N")]
+
+# The grid of doc/block.rst (Power grid): followpin and strap widths in DEF units, and the cut arrays
+# that pdngen draws, rows by columns
+DRAWN = {"Metal1": 2400, "Metal2": 2100, "TopMetal1": 2480,
+         "Via1": (4, 189), "Via2": (4, 5), "Via3": (4, 5), "Via4": (4, 5), "TopVia1": (2, 2)}
+METAL1 = "add_pdn_stripe -grid grid -layer Metal1 -width 2.4 -followpins"
 
 
-def design_text(metal1=2.4, metal2=None, components=PLACED):
-    """The routed block's rows, cells and power grid as the floorplan step draws them: three rows of 189
-    sites from (4.80, 5.04), TopMetal1 straps 2.48 um wide every 12 um (VCC from 5.80, VEE from 9.92) with
-    stacks of 25 cuts of Via1 to Via4 and 4 of TopVia1, and, with metal2, Metal2 followpins joined to the
-    Metal1 ones by one array of 5 by 189 Via1 cuts."""
+def old_design_text(components=OLD_PLACED):
+    """The routed block's rows, cells and power grid as the floorplan step drew them before design review
+    B1: three rows of 189 sites from (4.80, 5.04), Metal1 rails of 2.4 um alone, and TopMetal1 straps 2.48 um
+    wide every 12 um (VCC from 5.80, VEE from 9.92) with stacks of 25 cuts of Via1 to Via4 and 4 of TopVia1."""
     rails = {"VCC": (21840, 55440), "VEE": (5040, 38640)}
     straps = {"VCC": [5800 + 12000 * index for index in range(8)], "VEE": [9920 + 12000 * index for index in range(8)]}
-    array = "via1_2_90720_2400_5_189_480_480"
     stack = [("Metal5", "via5_6_2480_2400_2_2_840_840", "viaTop1Array", "Metal5 TopVia1 TopMetal1", "420", "2 2"),
              ("Metal4", "via4_5_2480_2400_5_5_480_480", "via4Array", "Metal4 Via4 Metal5", "190", "5 5"),
              ("Metal3", "via3_4_2480_2400_5_5_480_480", "via3Array", "Metal3 Via3 Metal4", "190", "5 5"),
-             ("Metal2", "via2_3_2480_2400_5_5_480_480", "via2Array", "Metal2 Via2 Metal3", "190", "5 5")]
-    if not metal2:
-        stack.append(("Metal1", "via1_2_2480_2400_5_5_480_480", "via1Array", "Metal1 Via1 Metal2", "190", "5 5"))
-    vias = [(name, rule, layers, size, grid) for _, name, rule, layers, size, grid in stack]
-    if metal2:
-        vias.append((array, "via1Array", "Metal1 Via1 Metal2", "190", "5 189"))
+             ("Metal2", "via2_3_2480_2400_5_5_480_480", "via2Array", "Metal2 Via2 Metal3", "190", "5 5"),
+             ("Metal1", "via1_2_2480_2400_5_5_480_480", "via1Array", "Metal1 Via1 Metal2", "190", "5 5")]
     lines = ["VERSION 5.8 ;", "DESIGN bottomrail_demo ;", "UNITS DISTANCE MICRONS 1000 ;",
              "DIEAREA ( 0 0 ) ( 100320 60480 ) ;"]
     lines += [f"ROW ROW_{index} cml_site 4800 {y} {'FS' if index % 2 else 'N'} DO 189 BY 1 STEP 480 0 ;"
               for index, y in enumerate((5040, 21840, 38640))]
-    lines.append(f"VIAS {len(vias)} ;")
-    for name, rule, layers, size, grid in vias:
+    lines.append(f"VIAS {len(stack)} ;")
+    for _, name, rule, layers, size, grid in stack:
         spacing = "420 420" if size == "420" else "290 290"
         lines.append(f"    - {name} + VIARULE {rule} + CUTSIZE {size} {size}  + LAYERS {layers}  "
                      f"+ CUTSPACING {spacing}  + ROWCOL {grid}  ;")
@@ -952,12 +960,7 @@ def design_text(metal1=2.4, metal2=None, components=PLACED):
     for net, use in (("VCC", "POWER"), ("VEE", "GROUND")):
         wires = [f"TopMetal1 2480 + SHAPE STRIPE ( {x} 3840 ) ( {x} 56640 )" for x in straps[net]]
         start = 4560 if net == "VCC" else 4800
-        if metal2:
-            wires += [f"Metal2 {dbu(metal2)} + SHAPE FOLLOWPIN ( {start} {y} ) ( 95520 {y} )" for y in rails[net]]
-            start = 4800
-        wires += [f"Metal1 {dbu(metal1)} + SHAPE FOLLOWPIN ( {start} {y} ) ( 95520 {y} )" for y in rails[net]]
-        if metal2:
-            wires += [f"Metal1 0 + SHAPE FOLLOWPIN ( 50160 {y} ) {array}" for y in rails[net]]
+        wires += [f"Metal1 2400 + SHAPE FOLLOWPIN ( {start} {y} ) ( 95520 {y} )" for y in rails[net]]
         wires += [f"{layer} 0 + SHAPE STRIPE ( {x} {y} ) {name}" for x in straps[net] for y in rails[net]
                   for layer, name, *_ in stack]
         lines.append(f"    - {net} ( PIN {net} ) + USE {use}")
@@ -967,10 +970,59 @@ def design_text(metal1=2.4, metal2=None, components=PLACED):
     return "\n".join(lines) + "\n"
 
 
+def row_cells():
+    return sorted(name for name in os.listdir(os.path.join(ROOT, "cells"))
+                  if os.path.isfile(os.path.join(ROOT, "cells", name, f"{name}.py")))
+
+
+def floorplan_text(folder, changes=()):
+    """The DEF of the block's floorplan step, block/floorplan.tcl with the changes given as (old, new), run
+    with the inputs that make block gives it. The cells other than the bias cell are not placed yet."""
+    with open(os.path.join(ROOT, "block", "floorplan.tcl")) as stream:
+        script = stream.read()
+    for old, new in changes:
+        assert script.count(old) == 1, f"block/floorplan.tcl does not hold {old!r} once"
+        script = script.replace(old, new)
+    (folder / "block").mkdir(parents=True)
+    (folder / "block" / "floorplan.tcl").write_text(script)
+    shutil.copy(os.path.join(ROOT, "block", "common.tcl"), folder / "block" / "common.tcl")
+    (folder / "run.tcl").write_text("source [file join [file dirname [info script]] block floorplan.tcl]\n"
+                                    "write_def [file join $dir floorplan.def]\n")
+
+    lefs = [os.path.join(ROOT, "lef", f"{name}.lef") for name in ["cml_site"] + row_cells()]
+    environment = dict(os.environ, BLOCK_DIR=str(folder), BLOCK_THREADS="1", BLOCK_TOP="bottomrail_demo",
+                       BLOCK_VERILOG=os.path.join(ROOT, "block", "bottomrail_demo.v"),
+                       BLOCK_TECH_LEF=os.path.join(KIT, "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"),
+                       BLOCK_LEFS=" ".join(lefs))
+    result = subprocess.run(["openroad", "-exit", "-no_init", str(folder / "run.tcl")], capture_output=True,
+                            text=True, env=environment)
+    assert result.returncode == 0 and (folder / "floorplan.def").is_file(), result.stdout + result.stderr
+    return (folder / "floorplan.def").read_text()
+
+
+def with_cells(text, components):
+    """The DEF with its components replaced by those given as (name, master, x, y, orientation)."""
+    lines = [f"COMPONENTS {len(components)} ;"]
+    lines += [f"    - {name} {master} + PLACED ( {dbu(x)} {dbu(y)} ) {orientation} ;"
+              for name, master, x, y, orientation in components]
+    lines.append("END COMPONENTS")
+    found, count = re.subn(r"^COMPONENTS \d+ ;$.*?^END COMPONENTS$", lambda _: "\n".join(lines), text,
+                           flags=re.S | re.M)
+    assert count == 1, "the DEF holds no COMPONENTS section"
+    return found
+
+
+@pytest.fixture(scope="module")
+def floorplans(tmp_path_factory):
+    """The floorplan's DEF as drawn, and with the cells' Metal1 rail at 3.6 um."""
+    folder = tmp_path_factory.mktemp("floorplans")
+    return {"drawn": floorplan_text(folder / "drawn"),
+            "wide": floorplan_text(folder / "wide", [(METAL1, METAL1.replace("2.4", "3.6"))])}
+
+
 def library_cells():
     """Every row cell from its own LEF and EM probes, and the stand-ins of cells not built yet."""
-    names = sorted(name for name in os.listdir(os.path.join(ROOT, "cells"))
-                   if os.path.isfile(os.path.join(ROOT, "cells", name, f"{name}.py")))
+    names = row_cells()
     built = [name for name in names if os.path.isfile(os.path.join(ROOT, "build", "gds", f"{name}.em.json"))]
     missing = [name for name in names if name not in built and name not in STAND_INS]
     assert not missing, f"no EM probes of {', '.join(missing)} in build/gds (make library)"
@@ -994,24 +1046,108 @@ def nearest(text):
     return float(found[0])
 
 
+def test_floorplan_draws_the_grid_of_the_document(tmp_path, floorplans):
+    # doc/block.rst quotes this grid, so a floorplan that draws another fails here until both are brought up
+    # to date
+    path = tmp_path / "drawn.def.txt"
+    path.write_text(with_cells(floorplans["drawn"], PLACED))
+    block = block_em.Block(str(path))
+    assert sorted((site_row.y, site_row.sites) for site_row in block.rows) == [
+        (5040, 189), (21840, 189), (38640, 189), (55440, 189)]
+    assert sorted(block.layers) == [("VCC", 21840), ("VCC", 55440), ("VEE", 5040), ("VEE", 38640), ("VEE", 72240)]
+    for layers in block.layers.values():
+        assert [(layer, rail.width) for layer, rail in layers] == [(name, DRAWN[name]) for name in ("Metal1", "Metal2")]
+    assert len(block.straps) == 16 and {strap.width for strap in block.straps} == {DRAWN["TopMetal1"]}
+    arrays = {(block.via_shapes[via.name].cut, block.via_shapes[via.name].rows, block.via_shapes[via.name].columns)
+              for via in block.vias}
+    assert arrays == {(level, *DRAWN[level]) for level in block_em.STACK}
+
+
 def test_old_rail_fails_the_worst_orderings(tmp_path):
     # the grid before design review B1: Metal1 rails alone
-    failures, text = run_orders(tmp_path, design_text(), library_cells())
+    failures, text = run_orders(tmp_path, old_design_text(), library_cells())
     assert failures > 0 and nearest(text) > 1.5, text
     assert "order placed" in text and " ok, 0 of 1 placements fail" in text.split("order placed", 1)[1].split("\n")[0]
 
 
-@pytest.mark.xfail(strict=True, reason="design review B1: under the block's Metal2 rails a 2.4 um Metal1 rail still "
-                                       "carries up to 2.28 mA beside a pile-up of follower entries; the row "
-                                       "template's Metal1 rail must widen (3.6 um holds, below)")
-def test_block_rail_holds_the_worst_orderings(tmp_path):
-    failures, text = run_orders(tmp_path, design_text(metal2=2.4), library_cells())
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="design review B1: under the block's 2.0 um Metal2 rails a 2.4 um Metal1 rail still carries "
+                          "up to 2.391 mA against 1.92 mA (VEE descending, mirrored); the row template's Metal1 rail "
+                          "must widen")
+def test_block_rail_holds_the_worst_orderings(tmp_path, floorplans):
+    failures, text = run_orders(tmp_path, with_cells(floorplans["drawn"], PLACED), library_cells())
     assert failures == 0, text
 
 
-def test_wider_cell_rail_under_the_block_rail_holds_the_worst_orderings(tmp_path):
-    failures, text = run_orders(tmp_path, design_text(metal1=3.6, metal2=2.4), library_cells())
+def test_wider_cell_rail_under_the_block_rail_holds_the_worst_orderings(tmp_path, floorplans):
+    failures, text = run_orders(tmp_path, with_cells(floorplans["wide"], PLACED), library_cells())
     assert failures == 0 and nearest(text) < 0.9, text
+
+
+# DESIGN REVIEW Y1
+
+# A few cells beside empty sites, as (master, x in um, row, mirrored), with the Metal1 segment that fails
+# under a 3.6 um Metal1 rail and its current
+FEW_CELLS = {
+    "two followers": ([("cml_ef_1", 37.92, "ROW_0", False), ("cml_ef_1", 66.72, "ROW_0", False),
+                       ("cml_ef_1", 37.92, "ROW_1", False), ("cml_ef_1", 66.72, "ROW_1", False)],
+                      "VCC rail y=21.840", "x 44.880 to 45.115, maximum at 105 C", 2.884),
+    "follower and bias cell": ([("cml_ef_1", 4.80, "ROW_1", False), ("cml_bias", 33.60, "ROW_1", True),
+                                ("cml_ef_1", 4.80, "ROW_2", False), ("cml_bias", 33.60, "ROW_2", True)],
+                               "VEE rail y=38.640", "x 39.770 to 40.080, maximum at 105 C", 3.149),
+}
+
+
+@pytest.fixture(scope="module")
+def wide_block(floorplans, tmp_path_factory):
+    path = tmp_path_factory.mktemp("wide") / "wide.def.txt"
+    path.write_text(with_cells(floorplans["wide"], PLACED))
+    block = block_em.Block(str(path))
+    report = block_em.Report(block.design, em.Pending(), io.StringIO(), quiet=True)
+    grid = block_em.feed_points(block, report)
+    assert not report.failures, report.faults
+    return block, grid
+
+
+def check_few_cells(wide_block, case):
+    """The block EM check of one case on the wider rail, the VEE drop left out as the list leaves it out."""
+    block, grid = wide_block
+    rows = {site_row.name: site_row for site_row in block.rows}
+    components = []
+    for index, (master, x, name, mirrored) in enumerate(FEW_CELLS[case][0]):
+        site_row = rows[name]
+        orientation = orderings.FLIPPED[site_row.orientation] if mirrored else site_row.orientation
+        components.append(block_em.Component(f"U{index}", master, dbu(x), site_row.y, orientation, 0))
+    return orderings.check_placement(block, library_cells(), grid, components)
+
+
+@pytest.fixture(scope="module")
+def listed_worst(wide_block):
+    """The largest share of its limit over every placement of the fixed list on the wider rail."""
+    block, grid = wide_block
+    cells = library_cells()
+    return max(orderings.check_placement(block, cells, grid, orderings.place(block, pattern, offset)).nearest[0]
+               for pattern in orderings.patterns(cells) for offset in orderings.offsets(block))
+
+
+@pytest.mark.parametrize("case", sorted(FEW_CELLS))
+def test_few_cells_beside_empty_sites_fail_the_wider_rail(wide_block, case):
+    _, rail, where, current = FEW_CELLS[case]
+    report = check_few_cells(wide_block, case)
+    assert report.failures == 1, report.faults
+    fault = report.faults[0]
+    assert fault.split("  ")[0] == rail and f"Metal1 3.600 um, {where}" in fault, fault
+    assert f"{current:8.3f} mA  allowed    2.880 mA" in fault and fault.endswith("SHORT"), fault
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="design review Y1: the list misses groups of a few cells beside empty sites; on the 3.6 um "
+                          "rail it peaks at 0.928 of a limit, two followers in each of two rows reach 1.037 and a "
+                          "follower beside a bias cell in each row 1.124")
+@pytest.mark.parametrize("case", sorted(FEW_CELLS))
+def test_list_holds_a_placement_as_bad_as_a_few_cells(wide_block, listed_worst, case):
+    share = check_few_cells(wide_block, case).nearest[0]
+    assert listed_worst >= share, f"the list peaks at {listed_worst:.3f} of a limit, the case at {share:.3f}"
 
 
 def empty_block(tmp_path):

@@ -24,8 +24,8 @@ module cml_dff_1 (D, D_N, CLK, CLK_N, Q, Q_N, VB, VCC, VEE);
 
   // TIMING
   specify
-    (posedge CLK => (Q : D)) = (7.557, 9.234);
-    (posedge CLK => (Q_N : D)) = (8.325, 9.697);
+    (posedge CLK => (Q : D)) = (7.579, 9.129);
+    (posedge CLK => (Q_N : D)) = (8.335, 9.594);
     $setup(D, posedge CLK, 3.611);
     $hold(posedge CLK, D, -3.056);
   endspecify

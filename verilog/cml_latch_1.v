@@ -26,9 +26,9 @@ module cml_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, VB, VCC, VEE);
   // TIMING
   specify
     (D => Q) = (6.658, 5.999);
-    (posedge CLK => (Q : D)) = (6.864, 8.272);
+    (posedge CLK => (Q : D)) = (6.855, 8.197);
     (D => Q_N) = (7.121, 6.394);
-    (posedge CLK => (Q_N : D)) = (7.440, 8.668);
+    (posedge CLK => (Q_N : D)) = (7.428, 8.597);
     $setup(D, negedge CLK, 1.667);
     $hold(negedge CLK, D, -0.833);
   endspecify

@@ -20,7 +20,7 @@ Both commands start from a fresh clone and do their own set-up.
     make            # build the library: GDS and LEF of every cell into build/
     make test       # characterisation, pytest, the datasheet, EM and level checks, the routed block and `signoff run` on every configuration in signoff/
 
-`make lib` characterises every cell on its extracted netlist at the corners tt and slow and writes the Liberty of `build/lib/` and the Verilog models of `build/verilog/` (doc/characterisation.rst, about 7 minutes on two cores); `make datasheets` writes the characterised table of each datasheet from them. `make views` copies freshly built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which are committed and compared with a rebuild by sign-off. `make pitch-sweep` reruns the device placement study of doc/row.rst (about 2 minutes on two cores). `make range-check` draws every stated range end of every generator and runs drc, lvs and the EM check on them (under a minute, doc/row.rst). `make sizing` runs the sizing study of doc/sizing.rst: it draws and extracts `cml_latch_1` at every point of the study, runs the divide-by-2 and the headroom bench on each at tt and slow, and writes the tables and plots of `doc/sizing/` (15 minutes on 8 cores with `SIZING_CORES=8` for a first run, under a minute when nothing changed); `python3 -m bottomrail.sizing --run-dir build/sizing --check rise-tracking` (or `--check notch-trough`, and the older `rise` and `notch`) compares the rise time with 2.2 R C at the output and the notch with a latch holding static data. `make review-study` reruns the schematic studies of the design review cases; it exits 1 when a drop lies outside the degeneration window. `make em` measures every cell's wires, cuts and resistors from its GDS against the electromigration limits (doc/row.rst). `python3 -m bottomrail.levels BLOCK.v` checks that every input of a block netlist is driven at its own level and every input pair by one output pair. `make headroom-table` prints the table of doc/headroom.rst from the last run of `signoff/headroom.toml`. `make block` places and routes the block of `block/bottomrail_demo.v` with OpenROAD and merges the cells' GDS into it with KLayout, in `build/block/` (doc/block.rst); `make block-em` checks its power grid against the EM limits and `make block-levels` its signal levels; `make block-orders` runs the same EM check on a fixed list of the worst orderings of every row cell on the block's rows, which fails until the cells' rail widens (design review B1, not part of `make test`).
+`make lib` characterises every cell on its extracted netlist at the corners tt and slow and writes the Liberty of `build/lib/` and the Verilog models of `build/verilog/` (doc/characterisation.rst, about 9 minutes on two cores); `make datasheets` writes the characterised table of each datasheet from them. `make views` copies freshly built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which are committed and compared with a rebuild by sign-off. `make pitch-sweep` reruns the device placement study of doc/row.rst (about 2 minutes on two cores). `make range-check` draws every stated range end of every generator and runs drc, lvs and the EM check on them (under a minute, doc/row.rst). `make sizing` runs the sizing study of doc/sizing.rst: it draws and extracts `cml_latch_1` at every point of the study, runs the divide-by-2 and the headroom bench on each at tt and slow, and writes the tables and plots of `doc/sizing/` (15 minutes on 8 cores with `SIZING_CORES=8` for a first run, under a minute when nothing changed); `python3 -m bottomrail.sizing --run-dir build/sizing --check rise-tracking` (or `--check notch-trough`, and the older `rise` and `notch`) compares the rise time with 2.2 R C at the output and the notch with a latch holding static data. `make review-study` reruns the schematic studies of the design review cases; it exits 1 when a drop lies outside the degeneration window. `make em` measures every cell's wires, cuts and resistors from its GDS against the electromigration limits (doc/row.rst). `python3 -m bottomrail.levels BLOCK.v` checks that every input of a block netlist is driven at its own level and every input pair by one output pair. `make headroom-table` prints the table of doc/headroom.rst from the last run of `signoff/headroom.toml`. `make block` places and routes the block of `block/bottomrail_demo.v` with OpenROAD and merges the cells' GDS into it with KLayout, in `build/block/` (doc/block.rst); `make block-em` checks its power grid against the EM limits and `make block-levels` its signal levels; `make block-orders` runs the same EM check on a fixed list of the worst orderings of every row cell on the block's rows, which fails until the cells' rail widens (design review B1, not part of `make test`).
 
 ## Tools
 

@@ -477,17 +477,14 @@ def source_name(pin):
     return f"V{pin}"
 
 
-def deck_text(cell, configured, runs, title):
+def deck_header(cell, configured, title):
+    """Title, models of the corner, netlists, supplies and the fixture of a deck of the cell."""
     corner = configured.corner
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     for model in MODELS:
         if not (models / model).is_file():
             raise CharacteriseError(f"{models / model} missing")
-    pins = list(runs[0].drives)
-    outputs = list(runs[0].loads)
-    signals = [f"v({pin.lower()})" for pin in pins + outputs] + \
-              [f"i({source_name(pin).lower()})" for pin in pins + list(SUPPLIES)]
-    lines = [
+    return [
         f"{cell.name} at {corner.name}, {title}",
         f".lib {models / 'cornerHBT.lib'} hbt_{corner.hbt}",
         f".lib {models / 'cornerRES.lib'} res_{corner.res}",
@@ -495,6 +492,16 @@ def deck_text(cell, configured, runs, title):
         *(f".include {path}" for path in configured.netlists),
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
+    ]
+
+
+def deck_text(cell, configured, runs, title):
+    corner = configured.corner
+    pins = list(runs[0].drives)
+    outputs = list(runs[0].loads)
+    signals = [f"v({pin.lower()})" for pin in pins + outputs] + \
+              [f"i({source_name(pin).lower()})" for pin in pins + list(SUPPLIES)]
+    lines = deck_header(cell, configured, title) + [
         ".option method=gear reltol=1e-4",
         "",
         "* SUPPLY AND FIXTURE",
@@ -795,16 +802,8 @@ def leakage_job(cell, configured, folder):
 def ac_capacitance_text(cell, configured, pin):
     """Deck of the small-signal capacitance of a bias pin, the fixture feeding it through a sense source."""
     corner = configured.corner
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     ports = [f"{port}_DUT" if port == pin else port for port in configured.ports]
-    lines = [
-        f"{cell.name} at {corner.name}, capacitance of {pin}",
-        f".lib {models / 'cornerHBT.lib'} hbt_{corner.hbt}",
-        f".lib {models / 'cornerRES.lib'} res_{corner.res}",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
-        *(f".include {path}" for path in configured.netlists),
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
+    lines = deck_header(cell, configured, f"capacitance of {pin}") + [
         f"VVCC VCC 0 {corner.vdd:g}",
         "VVEE VEE 0 0",
         configured.fixture.strip(),
@@ -828,16 +827,8 @@ def ac_capacitance_text(cell, configured, pin):
 def ac_gain_text(cell, configured, pin):
     """Deck of the differential gain of a pair at its input crossing."""
     corner = configured.corner
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     common = corner.vdd - GAIN_COMMON
-    lines = [
-        f"{cell.name} at {corner.name}, differential gain from {pin} at the crossing",
-        f".lib {models / 'cornerHBT.lib'} hbt_{corner.hbt}",
-        f".lib {models / 'cornerRES.lib'} res_{corner.res}",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
-        *(f".include {path}" for path in configured.netlists),
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
+    lines = deck_header(cell, configured, f"differential gain from {pin} at the crossing") + [
         f"VVCC VCC 0 {corner.vdd:g}",
         "VVEE VEE 0 0",
         configured.fixture.strip(),

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from bottomrail import waveform
+from bottomrail.sizing_spec import wave_path
 
 CHAINS = 4                    # chains of 0 to 3 cml_buf_1 in benches/limiter/chain.cir
 SETTLE = 1.5e-9               # s, before the figures
@@ -55,12 +56,10 @@ def main(argv=None, environ=None):
     parser.add_argument("--wave", type=Path, help=f"wrdata file (default: {WAVE} in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     environ = os.environ if environ is None else environ
-    path = args.wave
+    path = wave_path(args.wave, environ, WAVE)
     if path is None:
-        if not environ.get("SIGNOFF_DIR"):
-            print("limiter_spec FAILED: SIGNOFF_DIR not set and no --wave given", file=sys.stderr)
-            return 1
-        path = Path(environ["SIGNOFF_DIR"]) / WAVE
+        print("limiter_spec FAILED: SIGNOFF_DIR not set and no --wave given", file=sys.stderr)
+        return 1
     try:
         divides, notes = measure(path)
     except (waveform.WaveformError, LimiterError) as error:

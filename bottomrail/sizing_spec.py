@@ -67,6 +67,15 @@ def measure(mode, path, environ):
     return found, errors
 
 
+def wave_path(given, environ, name=WAVE):
+    """The wrdata file of a signoff run: the one given, else name in $SIGNOFF_DIR, else None."""
+    if given is not None:
+        return given
+    if not environ.get("SIGNOFF_DIR"):
+        return None
+    return Path(environ["SIGNOFF_DIR"]) / name
+
+
 def main(argv=None, environ=None):
     parser = argparse.ArgumentParser(description="divide-by-2 figures of a signoff run")
     parser.add_argument("mode", choices=MODES)
@@ -74,12 +83,10 @@ def main(argv=None, environ=None):
     args = parser.parse_args(argv)
     environ = os.environ if environ is None else environ
 
-    path = args.wave
+    path = wave_path(args.wave, environ)
     if path is None:
-        if not environ.get("SIGNOFF_DIR"):
-            print("sizing_spec FAILED: SIGNOFF_DIR not set and no --wave given", file=sys.stderr)
-            return 1
-        path = Path(environ["SIGNOFF_DIR"]) / WAVE
+        print("sizing_spec FAILED: SIGNOFF_DIR not set and no --wave given", file=sys.stderr)
+        return 1
     try:
         found, errors = measure(args.mode, path, environ)
     except waveform.WaveformError as error:

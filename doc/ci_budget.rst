@@ -31,8 +31,9 @@ its outputs were written)::
    * - Characterisation of the six cells at tt and slow (``taskset -c 0,1 make lib`` on the tree of
        this landing, with the shorter setup and hold runs)
      - 20
-     - 541 s wall (165 s at tt, 376 s at slow), 16 minutes of user CPU; 671 s in the clean-clone
-       run at 5f09a12 before the runs were shortened; four cells took 516 s at 61bb0a2. The slow
+     - 487 s wall in the clean-clone run at 46868d5 (146 s at tt, 341 s at slow), about 16
+       core-minutes; 541 s for ``taskset -c 0,1 make lib`` in the working tree; 671 s at 5f09a12
+       before the setup and hold runs were shortened; four cells took 516 s at 61bb0a2. The slow
        corner takes twice as long, mostly in the setup and hold searches of the latch and the
        flip-flop
    * - pytest (2143 pass and 10 are listed misses at 5f09a12; 1721 and 8 at 61bb0a2)
@@ -50,13 +51,13 @@ its outputs were written)::
        logic, liberty and arcs at tt and slow, the tail-current bench of ``cml_bias`` in place of
        its logic, the divide-by-2 and tail-current spec rows at tt and slow, rebuilt, three faults)
      - 40
-     - 336 s wall at 5f09a12 with six cells, the flip-flop divider and limiter spec rows (arcs
+     - 323 s wall at 46868d5 and 336 s at 5f09a12 with six cells, the flip-flop divider and limiter spec rows (arcs
        280 s, spec 296 s, side by side); 198 s with four cells at 61bb0a2; 120 s with the
        tail-current bench and its fault; 95 s at the sizing step
    * - Headroom bench, ``signoff run signoff/headroom.toml`` (drc, lvs, pex and lef again, the
        reduced grid of doc/headroom.rst, 150 mismatch samples, the planted select swap)
      - 5
-     - 221 s wall at 5f09a12 with six cells on the reduced grid; 379 s wall at 61bb0a2 with four
+     - 209 s wall at 46868d5 and 221 s at 5f09a12 with six cells on the reduced grid; 379 s wall at 61bb0a2 with four
        cells on the full grid; 316 s wall at the sizing step
    * - ``signoff run signoff/demo.toml`` (drc, lvs, pex of the block, the supply bench at three
        corners)
@@ -64,8 +65,9 @@ its outputs were written)::
      - 31 s wall at 5f09a12; 27 s before
    * - Whole ``.ci/run``
      -
-     - 1668 s for ``make test`` (27:48 for the whole run, 2743 s of user CPU) with the flip-flop
-       and the buffer (5f09a12); 1420 s (23:40, 2217 s of user CPU) with the characterisation
+     - 1434 s for ``make test`` (23:54 for the whole run, 2372 s of user CPU) with the flip-flop
+       and the buffer and the shorter setup and hold runs (46868d5); 1668 s (27:48, 2743 s) at
+       5f09a12; 1420 s (23:40, 2217 s of user CPU) with the characterisation
        (61bb0a2); 779 s (12:59) with the tail-current bench (eb7b5fc);
        711 s and 1191 s of CPU at the sizing step (877e29c); 570 s with the
        first part of the sizing study, 558 s wall and 952 s of CPU at the review repairs, 470 s
@@ -89,8 +91,8 @@ The critical charge at I_U (11 core-minutes) and the demonstrator's dividing ben
 with their steps of the plan. Characterisation, the cells' sign-off and the headroom bench grow
 with each cell, by about 3, 2 and 1 core-minutes for a cell of one tail, and a flip-flop costs
 about twice that. The block flow grows with each cell that joins the block, mostly in pin access.
-CI takes about 48 core-minutes now (make test 1668 s on two cores, 5f09a12). With the two stages
-still to come that gives about 77 core-minutes, 39 minutes on two cores, and the five cells still
+CI takes about 42 core-minutes now (make test 1434 s on two cores, 46868d5). With the two stages
+still to come that gives about 71 core-minutes, 36 minutes on two cores, and the five cells still
 to come (the XOR, the 4:1 tree, the static input cell, the termination and the driver) add about
-25 more, near 51 minutes on two cores. Before they land, the characterisation grid and the
+25 more, near 48 minutes on two cores. Before they land, the characterisation grid and the
 mismatch samples of the headroom bench are where the stage times must come down.

@@ -688,3 +688,70 @@ def test_liberty_fails_on_a_leakage_that_is_not_finite():
     follower.leakage["!A"] = np.inf
     with pytest.raises(CharacteriseError, match="not finite"):
         characterise.liberty_text(CORNER, [follower, latch])
+
+
+# FLIP-FLOP RUNS
+
+FLOP = CELLS["cml_dff_1"]
+FLOP_LEVELS = {"D": (2.8, 3.0), "D_N": (2.8, 3.0), "CLK": (1.9, 2.1), "CLK_N": (1.9, 2.1)}
+
+
+def mid_crossings(points, low, high):
+    """Times at which a piecewise-linear drive passes the middle of its levels, with their direction."""
+    middle = (low + high) / 2
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - middle) * (v1 - middle) < 0:
+            found.append((t0 + (middle - v0) * (t1 - t0) / (v1 - v0), 1 if v1 > v0 else -1))
+    return found
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("clock_slew, data_slew", [(0.01, 0.04), (0.04, 0.01)])
+def test_flop_constraint_run_places_the_data_at_its_offset(kind, rising, clock_slew, data_slew):
+    offset = 7e-12
+    run = characterise.flop_constraint_run(FLOP, FLOP_LEVELS, kind, rising, offset, clock_slew, data_slew)
+    clock = mid_crossings(run.drives["CLK"], *FLOP_LEVELS["CLK"])
+    data = mid_crossings(run.drives["D"], *FLOP_LEVELS["D"])
+    assert [direction for _, direction in clock] == [1, -1, 1]
+    assert [direction for _, direction in data] == [1 if rising else -1]
+    closing, moved = clock[-1][0], data[0][0]
+    assert (closing - moved if kind == "setup" else moved - closing) == pytest.approx(offset, abs=1e-15)
+    assert run.meta["keep"] is (rising if kind == "setup" else not rising)
+    assert clock[1][0] < run.meta["ready"] <= closing
+
+
+@pytest.mark.parametrize("rising_q", [True, False])
+def test_flop_clock_run_changes_the_data_with_the_clock_low(rising_q):
+    run = characterise.flop_clock_run(FLOP, FLOP_LEVELS, rising_q, 0.015, 0.004)
+    clock = mid_crossings(run.drives["CLK"], *FLOP_LEVELS["CLK"])
+    data = mid_crossings(run.drives["D"], *FLOP_LEVELS["D"])
+    assert [direction for _, direction in clock] == [1, -1, 1]
+    assert [direction for _, direction in data] == [1 if rising_q else -1]
+    assert clock[1][0] < data[0][0] < clock[2][0]
+    assert run.meta["edge"] < clock[2][0] < run.meta["edge"] + run.meta["length"]
+
+
+def test_flop_pattern_clocks_half_a_bit_after_each_data_edge():
+    rate = 40e9
+    run = characterise.flop_pattern_run(FLOP, FLOP_LEVELS, rate)
+    data = [time for time, _ in mid_crossings(run.drives["D"], *FLOP_LEVELS["D"])]
+    rises = [time for time, direction in mid_crossings(run.drives["CLK"], *FLOP_LEVELS["CLK"]) if direction > 0]
+    assert len(data) == len(rises) == characterise.RATE_BITS
+    assert np.allclose(np.array(rises) - np.array(data), 0.5 / rate)
+
+
+def test_flop_pattern_fails_when_a_clock_half_period_holds_no_edge():
+    with pytest.raises(CharacteriseError, match="half period"):
+        characterise.flop_pattern_run(FLOP, FLOP_LEVELS, 1 / (2 * characterise.ramp_length(characterise.RATE_SLEW)))
+
+
+def test_capacitance_jobs_switch_the_pin_in_every_state_of_the_others(tmp_path):
+    configured = characterise.Setup(Corner("tt", "typ", "typ", "typ", 3.0, 27.0), FLOP_LEVELS, "", (), ())
+    jobs = characterise.capacitance_jobs(FLOP, configured, tmp_path, ["D"])
+    assert [pin for pin, _ in jobs] == ["D"]
+    runs = jobs[0][1].runs
+    seen = {(run.meta["state"]["CLK"], run.meta["rising"]) for run in runs}
+    assert seen == set(itertools.product((False, True), repeat=2))
+    assert {run.meta["slew"] for run in runs} == {characterise.CAP_SLEW}

@@ -335,3 +335,52 @@ def test_a_swapped_edge_fails_the_rate_check(rise, fall):
     faster = datasheet.Comparison("maximum rate", "cml_latch_1", "tt", 62.56, 1 / min(rise, fall) / 1e3, "Gbit/s",
                                   "the faster edge", datasheet.RATE_BOUNDS)
     assert not faster.passed
+
+
+# GAIN
+
+def buffer_corner(gain):
+    """The case corner with a buffer that borrows the latch's Liberty cell and carries a gain record."""
+    corner = copy.deepcopy(tt())
+    corner.library.cells["cml_buf_1"] = corner.library.cells["cml_latch_1"]
+    record = copy.deepcopy(corner.records["cml_latch_1"])
+    if gain is not None:
+        record["gain"] = dict(pin="A", frequency=1e9, common=2.85, value=gain)
+    corner.records["cml_buf_1"] = record
+    return corner
+
+
+def hand_gain(corner):
+    current = datasheet.tail_current(corner.records["cml_buf_1"], "cml_buf_1") / 2e3
+    thermal = datasheet.BOLTZMANN_OVER_CHARGE * (float(corner.library.attributes["nom_temperature"]) + 273.15)
+    return R_LOAD / (thermal / current + datasheet.EMITTER_RESISTANCE)
+
+
+@pytest.mark.parametrize("bound", ["low", "high"])
+@pytest.mark.parametrize("inside", [True, False])
+def test_gain_ratio_just_inside_and_just_outside_each_bound(bound, inside):
+    low, high = datasheet.GAIN_BOUNDS
+    ratio = low * (1.001 if inside else 0.999) if bound == "low" else high * (0.999 if inside else 1.001)
+    corner = buffer_corner(None)
+    corner = buffer_corner(ratio * hand_gain(corner))
+    comparison = datasheet.gain_comparison(corner, "cml_buf_1", r_load=R_LOAD)
+    assert comparison.ratio == pytest.approx(ratio)
+    assert comparison.passed is inside
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_a_factor_of_two_fails_the_gain_check(factor):
+    hand = hand_gain(buffer_corner(None))
+    assert not datasheet.gain_comparison(buffer_corner(factor * hand), "cml_buf_1", r_load=R_LOAD).passed
+
+
+def test_a_missing_gain_record_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no gain record"):
+        datasheet.gain_comparison(buffer_corner(None), "cml_buf_1", r_load=R_LOAD)
+
+
+def test_a_liberty_without_its_temperature_fails_the_gain_check():
+    corner = buffer_corner(2.5)
+    del corner.library.attributes["nom_temperature"]
+    with pytest.raises(datasheet.DatasheetError, match="temperature"):
+        datasheet.gain_comparison(corner, "cml_buf_1", r_load=R_LOAD)

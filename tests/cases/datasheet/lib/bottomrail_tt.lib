@@ -3,6 +3,7 @@
 library (bottomrail_tt) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);
+  nom_temperature : 27;
   operating_conditions (tt) { process : 1; voltage : 3; temperature : 27; }
   default_operating_conditions : tt;
   lu_table_template (delay_template) {

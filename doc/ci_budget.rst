@@ -65,8 +65,9 @@ its outputs were written)::
      - 31 s wall at 5f09a12; 27 s before
    * - Whole ``.ci/run``
      -
-     - 1434 s for ``make test`` (23:54 for the whole run, 2372 s of user CPU) with the flip-flop
-       and the buffer and the shorter setup and hold runs (46868d5); 1668 s (27:48, 2743 s) at
+     - 1382 s for ``make test`` (23:03 for the whole run, 2296 s of user CPU) at 054776f, the last
+       landing of the flip-flop and the buffer; 1434 s (23:54, 2372 s) at 46868d5, with the
+       shorter setup and hold runs; 1668 s (27:48, 2743 s) at
        5f09a12; 1420 s (23:40, 2217 s of user CPU) with the characterisation
        (61bb0a2); 779 s (12:59) with the tail-current bench (eb7b5fc);
        711 s and 1191 s of CPU at the sizing step (877e29c); 570 s with the

@@ -41,6 +41,19 @@ def shared_parameters(lower, lower_pair, upper_pairs):
                                  "at least that"),
     }
 
+def latch_parameters():
+    """The parameters of one latch stack: clock, track and latch pairs, with the shared tail and loads."""
+    return {
+        "nx_lower": Parameter(1, 1, 10, integer=True,
+                              about="emitters of each clock-pair device; the clock pair shares the lower row with "
+                                    "the tail (nx_tail), and the upper pairs move apart until both fit, so the "
+                                    "cell widens with nx_lower and nx_tail together"),
+        "nx_track": Parameter(1, 1, 10, integer=True, about="emitters of each track-pair device"),
+        "nx_latch": Parameter(1, 1, 10, integer=True, about="emitters of each latch-pair device"),
+        **shared_parameters("nx_lower", "clock-pair", "upper"),
+    }
+
+
 class Pair:
     """A differential pair: its two device names, the parameter that sets their Nx and their base pins."""
 

@@ -739,7 +739,7 @@ def test_flop_pattern_clocks_half_a_bit_after_each_data_edge():
     data = [time for time, _ in mid_crossings(run.drives["D"], *FLOP_LEVELS["D"])]
     rises = [time for time, direction in mid_crossings(run.drives["CLK"], *FLOP_LEVELS["CLK"]) if direction > 0]
     assert len(data) == len(rises) == characterise.RATE_BITS
-    assert np.allclose(np.array(rises) - np.array(data), 0.5 / rate)
+    assert np.allclose(np.array(rises) - np.array(data), 0.5 / rate, rtol=1e-6, atol=0)
 
 
 def test_flop_pattern_fails_when_a_clock_half_period_holds_no_edge():

@@ -98,3 +98,14 @@ def test_a_wave_with_too_few_columns_fails(tmp_path):
 
 def test_no_run_folder_fails():
     assert limiter_spec.main([], environ={}) == 1
+
+
+def test_an_input_that_does_not_run_fails(tmp_path):
+    path = write(tmp_path / "wave.txt", outputs(["divides"] * 4))
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        words[1], words[3] = "2.85", "2.85"
+        lines.append(" ".join(words))
+    path.write_text("\n".join(lines) + "\n")
+    assert limiter_spec.main(["--wave", str(path)]) == 1

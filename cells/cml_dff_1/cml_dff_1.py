@@ -1,9 +1,9 @@
 import klayout.db as db
 
 from bottomrail import floorplan
-from bottomrail.cell import Parameter, Probes
+from bottomrail.cell import Probes
 from bottomrail.devices import snap
-from bottomrail.stack import LINK_WIDTH, SIDE_JOG, Pair, Part, Stack, drop_to_base, shared_parameters
+from bottomrail.stack import LINK_WIDTH, SIDE_JOG, Pair, Part, Stack, drop_to_base, latch_parameters
 from bottomrail.tail import LANDING
 
 CELL = "cml_dff_1"
@@ -21,15 +21,7 @@ PORTS = [
 ]
 
 # Master and slave take one parameter set, so that the slave stays the master's mirror image.
-PARAMETERS = {
-    "nx_lower": Parameter(1, 1, 10, integer=True,
-                          about="emitters of each clock-pair device; the clock pair shares the lower row with "
-                                "the tail (nx_tail), and the upper pairs move apart until both fit, so the cell "
-                                "widens with nx_lower and nx_tail together"),
-    "nx_track": Parameter(1, 1, 10, integer=True, about="emitters of each track-pair device"),
-    "nx_latch": Parameter(1, 1, 10, integer=True, about="emitters of each latch-pair device"),
-    **shared_parameters("nx_lower", "clock-pair", "upper"),
-}
+PARAMETERS = latch_parameters()
 
 CLOCK_Y = 1.62                # clock lines, between the rail band and the tails' vias to VB
 CROSSING_STEP = 0.6

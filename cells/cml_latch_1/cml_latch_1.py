@@ -1,5 +1,4 @@
-from bottomrail.cell import Parameter
-from bottomrail.stack import Pair, Stack, shared_parameters
+from bottomrail.stack import Pair, Stack, latch_parameters
 
 CELL = "cml_latch_1"
 
@@ -15,15 +14,7 @@ PORTS = [
     ("VEE", "INOUT", "GROUND"),
 ]
 
-PARAMETERS = {
-    "nx_lower": Parameter(1, 1, 10, integer=True,
-                          about="emitters of each clock-pair device; the clock pair shares the lower row with "
-                                "the tail (nx_tail), and the upper pairs move apart until both fit, so the cell "
-                                "widens with nx_lower and nx_tail together"),
-    "nx_track": Parameter(1, 1, 10, integer=True, about="emitters of each track-pair device"),
-    "nx_latch": Parameter(1, 1, 10, integer=True, about="emitters of each latch-pair device"),
-    **shared_parameters("nx_lower", "clock-pair", "upper"),
-}
+PARAMETERS = latch_parameters()
 
 
 def draw(context, p):

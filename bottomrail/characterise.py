@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bottomrail import liberty, waveform
+from bottomrail import liberty, sizing, waveform
 from bottomrail.sizing import fatal_line
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -241,14 +241,9 @@ def cell_entry(config, name):
 
 def subckt_ports(path, name):
     try:
-        text = Path(path).read_text()
-    except OSError:
-        raise CharacteriseError(f"{path}: missing (make extract writes the extracted netlists)") from None
-    for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            return tuple(word for word in words[2:] if "=" not in word)
-    raise CharacteriseError(f"{path}: no .subckt {name}")
+        return tuple(sizing.subckt_ports(path, name))
+    except sizing.SizingError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def setup(config, cell, corner, extracted=EXTRACTED):

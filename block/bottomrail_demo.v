@@ -16,7 +16,7 @@ module bottomrail_demo (CLK, CLK_N, IREF, SEL, SEL_N, Y, Y_N, VCC, VEE);
 
   cml_bias XBIAS (.IREF(IREF), .VB(vb), .VCC(VCC), .VEE(VEE));
 
-  // LIMITER: two buffers give a slow, small input the slope the divider needs
+  // LIMITER: two buffers give an input the slope the divider needs
   cml_buf_1 XLIM1 (.A(CLK), .A_N(CLK_N), .Y(l1), .Y_N(l1_n), .VB(vb), .VCC(VCC), .VEE(VEE));
   cml_buf_1 XLIM2 (.A(l1), .A_N(l1_n), .Y(l2), .Y_N(l2_n), .VB(vb), .VCC(VCC), .VEE(VEE));
 

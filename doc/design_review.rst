@@ -732,6 +732,12 @@ division-limit ladders or the full headroom grid.
        0.90 V) and the tail current, and the datasheet gives the measured figures.
      - Spec rows ``buf_level_shift`` and ``buf_tail`` at tt and slow; the mismatch row of the
        buffer's tail stays open as headroom:spec:buf_on_vcb_cold_mismatch.
+   * - L1
+     - Filed after this review: two ``cml_buf_1`` stages leave a 0.2 GHz sine of 100 mV peak per
+       line undivided at tt and slow; the documents implied otherwise.
+     - medium
+     - The documents state it.
+     - plan:config:demo.
 
 The reviewer also noted, without a failing case, that equal limits do not show the flip-flop to
 be no slower than two latches (doc/sizing.rst reports it 4.7 to 5.5 % slower, with its

@@ -658,10 +658,13 @@ The demonstrator will take two stages, one more than the slow corner needs. One 
 that divides at slow, at the one input of this bench, and its output still dips by 71 mV inside
 every plateau, so one stage shows no margin for a lower input frequency or amplitude. A second stage
 halves the dip at slow and a third does not lower it further. With two stages a 0.2 GHz sine of
-100 mV peak per line is not divided at tt or slow, so the stated range begins above 0.2 GHz. The
-dips of 36 to 56 mV after two and three stages are over the 30 mV notch limit of the spec rows,
-which holds for the 10 GHz sine clock, and no limit is set for a limited clock yet. The stated input
-range, low end included, still comes from the demonstrator benches at both corners.
+100 mV peak per line is not divided at tt or slow, so the stated range begins above 0.2 GHz (the
+same runs with ``--at fin=0.2G``: counted on their waveforms after the first 1.5 ns, Q - Q_N of the
+two-stage chain crosses zero 1.5 times as often as the input at tt and 2.5 times at slow, against
+0.5 for a divide-by-2). The dips of 36 to 56 mV after two and three stages are over the 30 mV notch
+limit of the spec rows, which holds for the 10 GHz sine clock, and no limit is set for a limited
+clock yet. The stated input range, low end included, still comes from the demonstrator benches at
+both corners.
 
 Run time
 --------
